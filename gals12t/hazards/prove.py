@@ -1,0 +1,171 @@
+# ============================================================================
+# prove.py: z3 proofs of equivalence and hazard freedom
+# ============================================================================
+
+import dataclasses
+
+import z3
+
+from .derive import derive
+from .spec import Z3, evaluate
+
+RLIMIT = 1_000_000          # z3 resource units per query
+KINDS = ("static-1", "static-0", "dynamic")
+
+
+class Undecided(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Encoding
+# ----------------------------------------------------------------------------
+
+# A point is a dict of z3 Booleans, one per logic input.  A product holds a
+# cube [p, q] when each literal is constant and true over it, and touches
+# the cube when no literal is constant and false over it.  A product with
+# both polarities of a changing variable therefore touches the cube, as in
+# a ternary simulation.
+
+def vector(prefix, variables):
+    return {name: z3.Bool(f"{prefix}.{name}") for name in variables}
+
+
+def at(point, code):
+    return z3.And([point[name] == (bit == "1") for name, bit in zip(point, code)])
+
+
+def value(cover, point):
+    return z3.Or([z3.And([point[name] == polarity for name, polarity in product])
+                  for product in cover])
+
+
+def holds(product, first, second):
+    return z3.And([z3.And(first[name] == second[name], first[name] == polarity)
+                   for name, polarity in product])
+
+
+def touches(product, first, second):
+    return z3.And([z3.Or(first[name] != second[name], first[name] == polarity)
+                   for name, polarity in product])
+
+
+def inside(point, first, second):
+    return z3.And([z3.Or(first[name] != second[name], point[name] == first[name])
+                   for name in point])
+
+
+def solve(constraints, rlimit, what):
+    solver = z3.Solver()
+    solver.set("rlimit", rlimit)
+    solver.add(*constraints)
+    verdict = solver.check()
+    if verdict == z3.unknown:
+        raise Undecided(f"z3 could not decide {what} ({solver.reason_unknown()}, rlimit {rlimit})")
+    return solver.model() if verdict == z3.sat else None
+
+
+def code(model, point):
+    return "".join("1" if z3.is_true(model.eval(bit, model_completion=True)) else "0"
+                   for bit in point.values())
+
+
+# ----------------------------------------------------------------------------
+# Queries
+# ----------------------------------------------------------------------------
+
+def mismatch(element, left, right, rlimit, what):
+    """A reachable point where two functions differ, or None."""
+    point = vector("p", element.variables)
+    reachable = z3.Or([at(point, code) for code in element.table[element.targets[0]]])
+    model = solve([reachable, left(point) != right(point)], rlimit, what)
+    return None if model is None else code(model, point)
+
+
+def hazards(element, cover, kind, rlimit, what):
+    """Every allowed transition on which the cover has a hazard of this kind.
+
+    Over the transition cube C from a to b, a static-1 transition needs one
+    product that holds all of C and a static-0 transition needs every
+    product to stay 0 over C.  A dynamic transition with 1-end e needs every
+    product that touches C to hold e, and every point c of C where the cover
+    is 1 to share one product with e (Nowick and Dill).
+    """
+    a, b, c = (vector(prefix, element.variables) for prefix in "abc")
+    start, end = value(cover, a), value(cover, b)
+    allowed = z3.Or([z3.And(at(a, x), at(b, y)) for x, y in element.transitions])
+    if kind == "static-1":
+        condition = [start, end, z3.Not(z3.Or([holds(product, a, b) for product in cover]))]
+    elif kind == "static-0":
+        condition = [z3.Not(start), z3.Not(end), z3.Or([touches(product, a, b) for product in cover])]
+    else:
+        e = {name: z3.If(start, a[name], b[name]) for name in element.variables}
+        stray = z3.Or([z3.And(touches(product, a, b), z3.Not(holds(product, e, e)))
+                       for product in cover])
+        split = z3.And(inside(c, a, b), value(cover, c),
+                       z3.Not(z3.Or([holds(product, e, c) for product in cover])))
+        condition = [start != end, z3.Or(stray, split)]
+
+    # enumerate witnesses
+    found, blocked = [], []
+    while (model := solve([allowed, *condition, *blocked], rlimit, what)) is not None:
+        x, y = code(model, a), code(model, b)
+        found.append((x, y))
+        blocked.append(z3.Not(z3.And(at(a, x), at(b, y))))
+    return sorted(found)
+
+
+# ----------------------------------------------------------------------------
+# Study of one element
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Study:
+    element: object
+    derived: dict           # target -> products
+    checked: dict           # target -> products
+    counts: dict            # (target, kind) -> transitions of that kind
+    report: dict            # target -> point where derived and report differ
+    graph: dict             # target -> point where checked cover and table differ
+    hazards: dict           # (target, kind) -> [(start, end)]
+
+    @property
+    def passed(self):
+        return not any([*self.report.values(), *self.graph.values(), *self.hazards.values()])
+
+
+def study(element, rlimit=RLIMIT):
+    derived = {target: derive(element, target) for target in element.targets}
+    checked = {target: element.cover[target][1] if element.cover else derived[target]
+               for target in element.targets}
+    result = Study(element, derived, checked, {}, {}, {}, {})
+    for target in element.targets:
+        table = element.table[target]
+        result.report[target] = mismatch(
+            element, lambda p: value(derived[target], p),
+            lambda p: evaluate(element.report[target][1], p, Z3), rlimit,
+            f"the report check of {target}")
+        result.graph[target] = mismatch(
+            element, lambda p: value(checked[target], p),
+            lambda p: z3.Or([at(p, point) for point, bit in table.items() if bit]), rlimit,
+            f"the graph check of {target}")
+
+        # hazard checks
+        for kind in KINDS:
+            result.hazards[target, kind] = hazards(element, checked[target], kind, rlimit,
+                                                   f"the {kind} check of {target}")
+            result.counts[target, kind] = sum(
+                1 for x, y in element.transitions
+                if kind_of(checked[target], element.named(x), element.named(y)) == kind)
+    return result
+
+
+def level(cover, point):
+    return int(any(all(point[name] == polarity for name, polarity in product) for product in cover))
+
+
+def kind_of(cover, start, end):
+    high = level(cover, start), level(cover, end)
+    if high[0] != high[1]:
+        return "dynamic"
+    return "static-1" if high[0] else "static-0"

@@ -1,0 +1,311 @@
+# ============================================================================
+# spec.py: hazard specification reader and equation parser
+# ============================================================================
+
+import dataclasses
+import functools
+import itertools
+import re
+import tomllib
+
+import z3
+
+
+class SpecError(Exception):
+    pass
+
+
+ENVIRONMENTS = ("single-input change",)
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*|[01]|[!~&*|+^()'=])|(\S))")
+
+
+# ----------------------------------------------------------------------------
+# Equations
+# ----------------------------------------------------------------------------
+
+# Nodes are tuples: ("var", name), ("const", bool), ("not", node) and
+# ("and" | "or" | "xor", [nodes]).  Precedence is ! over & over ^ over |.
+
+class Parser:
+    def __init__(self, text, names):
+        self.text, self.names, self.tokens = text, names, []
+        for match in TOKEN.finditer(text):
+            if match.group(2):
+                self.fail(f"unexpected '{match.group(2)}'", match.start(2))
+            if match.group(1):
+                self.tokens.append((match.group(1), match.start(1)))
+        self.tokens.append(("", len(text)))
+        self.position = 0
+
+    def fail(self, problem, column):
+        raise SpecError(f'equation "{self.text}": {problem} at column {column + 1}')
+
+    def peek(self):
+        return self.tokens[self.position][0]
+
+    def take(self, *expected):
+        token, column = self.tokens[self.position]
+        if expected and token not in expected:
+            self.fail(f"expected {' or '.join(expected)}, found '{token or 'end'}'", column)
+        self.position += 1
+        return token, column
+
+    def equation(self, targets):
+        target, column = self.take()
+        if target not in targets:
+            self.fail(f"'{target}' is not an output or state variable", column)
+        if self.peek() == "'":
+            self.take()
+        self.take("=")
+        node = self.binary(0)
+        if self.peek():
+            self.fail(f"unexpected '{self.peek()}'", self.tokens[self.position][1])
+        return target, node
+
+    def binary(self, level):
+        kinds = (("or", "|+"), ("xor", "^"), ("and", "&*"))
+        if level == len(kinds):
+            return self.unary()
+        kind, symbols = kinds[level]
+        operands = [self.binary(level + 1)]
+        while self.peek() and self.peek() in symbols:
+            self.take()
+            operands.append(self.binary(level + 1))
+        if len(operands) == 1:
+            return operands[0]
+        flat = []
+        for operand in operands:
+            flat.extend(operand[1] if operand[0] == kind else [operand])
+        return (kind, flat)
+
+    def unary(self):
+        token, column = self.take()
+        if token in ("!", "~"):
+            return ("not", self.unary())
+        if token == "(":
+            node = self.binary(0)
+            self.take(")")
+            return node
+        if token in ("0", "1"):
+            return ("const", token == "1")
+        if token and NAME.match(token):
+            if token not in self.names:
+                self.fail(f"unknown variable '{token}'", column)
+            return ("var", token)
+        self.fail(f"unexpected '{token or 'end'}'", column)
+
+
+PYTHON = {"const": bool, "not": lambda x: not x, "and": all, "or": any,
+          "xor": lambda xs: sum(xs) % 2 == 1}
+Z3 = {"const": z3.BoolVal, "not": z3.Not, "and": z3.And, "or": z3.Or,
+      "xor": lambda xs: functools.reduce(z3.Xor, xs)}
+
+
+def evaluate(node, values, ops):
+    kind, argument = node
+    if kind == "var":
+        return values[argument]
+    if kind in ("const", "not"):
+        return ops[kind](argument if kind == "const" else evaluate(argument, values, ops))
+    return ops[kind]([evaluate(child, values, ops) for child in argument])
+
+
+def products(node, text):
+    """Sum of products as a list of products, each a tuple of (name, polarity)."""
+    cover = []
+    for term in node[1] if node[0] == "or" else [node]:
+        if term == ("const", False):
+            continue
+        literals = []
+        for factor in term[1] if term[0] == "and" else [term]:
+            if factor[0] == "var":
+                literals.append((factor[1], True))
+            elif factor[0] == "not" and factor[1][0] == "var":
+                literals.append((factor[1][1], False))
+            elif factor != ("const", True):
+                raise SpecError(f'cover "{text}" is not a sum of products')
+        cover.append(tuple(literals))
+    return cover
+
+
+def show(cover):
+    terms = [" & ".join(("" if polarity else "!") + name for name, polarity in product) or "1"
+             for product in cover]
+    return " | ".join(terms) or "0"
+
+
+def read_equations(texts, where, names, targets):
+    if not isinstance(texts, list) or not all(isinstance(text, str) for text in texts):
+        raise SpecError(f"{where} must be a list of strings")
+    equations = {}
+    for text in texts:
+        target, node = Parser(text, names).equation(targets)
+        if target in equations:
+            raise SpecError(f"{where} gives {target} twice")
+        equations[target] = (text, node)
+    for target in targets:
+        if target not in equations:
+            raise SpecError(f"{where} has no equation for {target}")
+    return equations
+
+
+# ----------------------------------------------------------------------------
+# Element
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Element:
+    path: str
+    name: str
+    environment: str
+    inputs: list
+    targets: list           # outputs, then internal state variables
+    variables: list         # logic inputs, in code order
+    table: dict             # target -> {reachable point: next value}
+    transitions: list       # (start, end) points that the environment allows
+    stable: list
+    report: dict            # target -> (text, node)
+    cover: dict             # target -> (text, products), or empty
+
+    def named(self, point):
+        return {name: int(bit) for name, bit in zip(self.variables, point)}
+
+
+def lookup(data, dotted, kind, default=None):
+    value = data
+    for key in dotted.split("."):
+        if not isinstance(value, dict) or key not in value:
+            if default is not None:
+                return default
+            raise SpecError(f"missing key {dotted}")
+        value = value[key]
+    if not isinstance(value, kind):
+        raise SpecError(f"{dotted} must be a {kind.__name__}")
+    return value
+
+
+def names_of(data, dotted):
+    names = lookup(data, dotted, list, [] if dotted == "element.state" else None)
+    for name in names:
+        if not isinstance(name, str) or not NAME.match(name):
+            raise SpecError(f"{dotted} holds a bad signal name {name!r}")
+    return names
+
+
+def read_graph(data, signals, inputs):
+    initial = lookup(data, "graph.initial", str)
+    states = lookup(data, "graph.states", dict)
+
+    def check_code(code, role):
+        if not isinstance(code, str) or len(code) != len(signals) or set(code) - set("01"):
+            raise SpecError(f"{role} {code!r} is not a code of {len(signals)} bits "
+                            f"({' '.join(signals)})")
+
+    # edges
+    excited = {}
+    for code, successors in states.items():
+        check_code(code, "state")
+        if not isinstance(successors, list):
+            raise SpecError(f"successors of state {code} must be a list")
+        excited[code], moved = set(), set()
+        for successor in successors:
+            check_code(successor, f"successor of state {code}")
+            if successor not in states:
+                raise SpecError(f"successor {successor} of state {code} is not a state of the graph")
+            changed = [signal for signal, x, y in zip(signals, code, successor) if x != y]
+            if len(changed) != 1:
+                raise SpecError(f"successor {successor} of state {code} changes "
+                                f"{len(changed)} signals ({' '.join(changed) or 'none'}), not one")
+            (moved if changed[0] in inputs else excited[code]).add(changed[0])
+
+        # Inputs may change in stable states only, because the logic must
+        # settle before the environment moves again.
+        if moved and excited[code]:
+            raise SpecError(f"input {min(moved)} changes in state {code} while "
+                            f"{' '.join(sorted(excited[code]))} is excited")
+
+    # reachability
+    check_code(initial, "graph.initial")
+    if initial not in states:
+        raise SpecError(f"initial state {initial} is not a state of the graph")
+    reached, queue = {initial}, [initial]
+    while queue:
+        for successor in states[queue.pop()]:
+            if successor not in reached:
+                reached.add(successor)
+                queue.append(successor)
+    if len(reached) < len(states):
+        raise SpecError(f"state {min(set(states) - reached)} is not reachable from {initial}")
+    return states, excited
+
+
+def build(data, path, covers):
+    name = lookup(data, "element.name", str)
+    environment = lookup(data, "element.environment", str)
+    if environment not in ENVIRONMENTS:
+        raise SpecError(f"environment '{environment}' is not supported "
+                        f"(supported: {', '.join(ENVIRONMENTS)})")
+    inputs = names_of(data, "element.inputs")
+    outputs = names_of(data, "element.outputs")
+    targets = outputs + names_of(data, "element.state")
+    signals = inputs + targets
+    if not outputs:
+        raise SpecError("element.outputs is empty")
+    if len(set(signals)) < len(signals):
+        raise SpecError("a signal name is used twice")
+
+    # sequential element: the state graph gives the next-state table
+    if "graph" in data:
+        variables = signals
+        states, excited = read_graph(data, signals, inputs)
+        report = read_equations(lookup(data, "equations.report", list), "equations.report",
+                                variables, targets)
+        table = {target: {code: int(code[signals.index(target)]) ^ (target in excited[code])
+                          for code in states} for target in targets}
+        transitions = [(code, successor) for code, successors in states.items()
+                       for successor in successors]
+        stable = [code for code in states if not excited[code]]
+
+    # combinational element: the report's equation is the table
+    else:
+        if targets != outputs:
+            raise SpecError("element.state needs a state graph")
+        variables = inputs
+        report = read_equations(lookup(data, "equations.report", list), "equations.report",
+                                variables, targets)
+        points = ["".join(bits) for bits in itertools.product("01", repeat=len(inputs))]
+        table = {target: {} for target in targets}
+        for point, target in itertools.product(points, targets):
+            values = dict(zip(inputs, map(int, point)))
+            table[target][point] = int(evaluate(report[target][1], values, PYTHON))
+        transitions = [(point, point[:i] + "10"[int(point[i])] + point[i + 1:])
+                       for point in points for i in range(len(inputs))]
+        stable = points
+
+    # cover to check
+    if covers:
+        cover = read_equations(list(covers), "--cover", variables, targets)
+    elif "cover" in data.get("equations", {}):
+        cover = read_equations(data["equations"]["cover"], "equations.cover", variables, targets)
+    else:
+        cover = {}
+    cover = {target: (text, products(node, text)) for target, (text, node) in cover.items()}
+    return Element(path, name, environment, inputs, targets, variables, table, transitions,
+                   stable, report, cover)
+
+
+def load(path, covers=()):
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except FileNotFoundError:
+        raise SpecError(f"{path}: file not found") from None
+    except OSError as error:
+        raise SpecError(f"{path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"{path}: not valid TOML ({error})") from None
+    try:
+        return build(data, str(path), covers)
+    except SpecError as error:
+        raise SpecError(f"{path}: {error}") from None
