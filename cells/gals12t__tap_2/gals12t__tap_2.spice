@@ -1,0 +1,3 @@
+* gals12t__tap_2: well taps to VPWR and VGND, two sites
+.subckt gals12t__tap_2 VGND VNB VPB VPWR
+.ends

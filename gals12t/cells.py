@@ -1,0 +1,251 @@
+# ============================================================================
+# cells.py: layout generators of the gals12t cells
+# ============================================================================
+
+from pathlib import Path
+
+from gals12t import pcells, spice, template as t
+from gals12t.pcells import Drawing, LayoutError
+
+ROOT = Path(__file__).resolve().parent.parent
+PAD_Y = (t.PAD_LICONS[0][0] + t.PAD_LICONS[1][1]) // 2
+
+
+def schematic(name, folder=None):
+    folder = Path(folder) if folder else ROOT / "cells"
+    return spice.read(folder / name / f"{name}.spice")
+
+
+# ----------------------------------------------------------------------------
+# Device strips
+# ----------------------------------------------------------------------------
+
+def strip(drawing, sheet, names, nets, x, pitches, contacted, kind):
+    """Devices of the schematic in one diffusion strip, left to right.
+
+    nets gives the node of every diffusion region as the routing below uses
+    it; each device must join the two regions on its sides.
+    """
+    devices = [sheet.device(name) for name in names]
+    widths = {device.width for device in devices}
+    lengths = {device.length for device in devices}
+    if len(widths) != 1 or len(lengths) != 1:
+        raise LayoutError(f"{sheet.name}: devices {', '.join(names)} differ in size within one strip")
+    if any(device.kind != kind for device in devices):
+        raise LayoutError(f"{sheet.name}: {', '.join(names)} are not all {kind}")
+    if len(nets) != len(devices) + 1:
+        raise LayoutError(f"{sheet.name}: {len(nets)} region nets for {len(devices)} devices")
+    for index, device in enumerate(devices):
+        if device.nets() != {nets[index], nets[index + 1]}:
+            raise LayoutError(f"{sheet.name}: {device.name} joins {sorted(device.nets())}, "
+                              f"the layout places it between {nets[index]} and {nets[index + 1]}")
+    width = widths.pop()
+    y = t.NMOS_BOTTOM if kind == "nfet" else t.PMOS_TOP - width
+    placed = pcells.fet(drawing, kind, x, y, width, lengths.pop(), len(devices), contacted, pitches,
+                        implant=False)
+    placed["nets"] = nets
+    return placed
+
+
+def contact_x(placed, index):
+    box = placed["contacts"][index]
+    return (box[0] + box[2]) // 2
+
+
+def gate_column(drawing, x, length=150):
+    """Poly through the gate band, joining an NMOS and a PMOS gate."""
+    drawing.box("poly", x - length // 2, t.NMOS_BOTTOM, x + length // 2, t.PMOS_TOP)
+
+
+def to_rail(drawing, box, rail):
+    """li1 from a contact to its rail."""
+    if rail == "VGND":
+        drawing.box("li1", box[0], 0, box[2], box[1])
+    else:
+        drawing.box("li1", box[0], box[3], box[2], t.HEIGHT)
+
+
+def pad(drawing, x):
+    return pcells.contact(drawing, "poly", x, PAD_Y, 2, vertical=True)
+
+
+# ----------------------------------------------------------------------------
+# Fill and tap
+# ----------------------------------------------------------------------------
+
+def fill(sites, folder=None):
+    name = f"gals12t__fill_{sites}"
+    sheet = schematic(name, folder)
+    if sheet.devices:
+        raise LayoutError(f"{name}: a fill holds no device")
+    drawing = Drawing(name)
+    pcells.frame(drawing, t.width(sites))
+    return drawing
+
+
+def tap(folder=None):
+    name = "gals12t__tap_2"
+    sheet = schematic(name, folder)
+    if sheet.devices:
+        raise LayoutError(f"{name}: a tap holds no device")
+    drawing = Drawing(name)
+    width = t.width(2)
+    drawing.box("nwell", -t.WELL_SIDE, t.NWELL[0], width + t.WELL_SIDE, t.NWELL[1])
+    drawing.box("hvtp", 0, t.HVTP[0], width, t.HVTP[1])
+    drawing.box("areaid", 0, 0, width, t.HEIGHT)
+    drawing.label("nwell.label", "VPB", t.RAIL_MCON_X, t.HEIGHT)
+    drawing.label("pwell.label", "VNB", t.RAIL_MCON_X, 0)
+    pcells.rails(drawing, width)
+
+    # P+ tap in the NMOS band, with a psdm island under the continuous nsdm strip
+    low = t.NMOS_BOTTOM
+    island = low - pcells.kit("implant.enclosure")
+    drawing.box("nsdm", 0, t.NSDM[0], width, island)
+    drawing.box("psdm", 0, island, width, t.NSDM[1])
+    top = pcells.tap(drawing, "ptap", t.EDGE_DIFF, low, width - t.EDGE_DIFF, t.NMOS_TOP)
+    drawing.box("li1", top[0], 0, top[2], top[1])
+
+    # N+ tap in the PMOS band, with an nsdm island under the continuous psdm strip
+    high = t.PMOS_TOP
+    island = high + pcells.kit("implant.enclosure")
+    drawing.box("psdm", 0, island, width, t.PSDM[1])
+    drawing.box("nsdm", 0, t.PSDM[0], width, island)
+    top = pcells.tap(drawing, "ntap", t.EDGE_DIFF, high - (t.NMOS_TOP - t.NMOS_BOTTOM), width - t.EDGE_DIFF, high)
+    drawing.box("li1", top[0], top[3], top[2], t.HEIGHT)
+    return drawing
+
+
+# ----------------------------------------------------------------------------
+# Inverter
+# ----------------------------------------------------------------------------
+
+def inv(folder=None):
+    name = "gals12t__inv_1"
+    sheet = schematic(name, folder)
+    drawing = Drawing(name)
+    width = t.width(3)
+    pcells.frame(drawing, width, pads=True)
+
+    # devices, gate at the cell centre
+    gate = width // 2
+    x = gate - 75 - pcells.end_length()
+    nmos = strip(drawing, sheet, ["XMN"], ["VGND", "Y"], x, [], None, "nfet")
+    pmos = strip(drawing, sheet, ["XMP"], ["VPWR", "Y"], x, [], None, "pfet")
+    gate_column(drawing, gate)
+
+    # input pad left of the gate, clear of the output column
+    _, _, li1 = pad(drawing, gate - 200)
+    drawing.box("poly", gate - 200 - 145, t.PAD_POLY[0], gate + 75, t.PAD_POLY[1])
+    pcells.pin(drawing, "A", t.pin_track(0), t.PAD_LI1[0], t.PAD_LI1[1])
+    drawing.box("li1", t.pin_track(0) - 85, t.PAD_LI1[0], li1[2], t.PAD_LI1[1])
+
+    # supplies
+    to_rail(drawing, nmos["contacts"][0], "VGND")
+    to_rail(drawing, pmos["contacts"][0], "VPWR")
+
+    # output column and pin
+    low, high = nmos["contacts"][1], pmos["contacts"][1]
+    drawing.box("li1", low[0], low[3], low[2], high[1])
+    pcells.pin(drawing, "Y", t.pin_track(2), t.PAD_LI1[0], t.PAD_LI1[1])
+    drawing.box("li1", low[0], t.PAD_LI1[0], t.pin_track(2) + 85, t.PAD_LI1[1])
+    return drawing
+
+
+# ----------------------------------------------------------------------------
+# Merge element
+# ----------------------------------------------------------------------------
+
+def merge(folder=None):
+    """NOR2 and AOI21 in one NMOS strip and two PMOS strips.
+
+    Columns: nor_out, B, A | A, B. A's two gates are joined by a poly bridge,
+    B's by the lower li1 track, nor_out and the AOI pull-up node on met1.
+    """
+    name = "gals12t__merge_1"
+    sheet = schematic(name, folder)
+    drawing = Drawing(name)
+    width = t.width(9)
+    pcells.frame(drawing, width, pads=True)
+
+    # devices
+    first = 570
+    pitches = [860, 540, 1060, 540]
+    gates = [first]
+    for pitch in pitches:
+        gates.append(gates[-1] + pitch)
+    x = first - 75 - pcells.end_length()
+    nmos = strip(drawing, sheet, ["XMNN", "XMNB2", "XMNA2", "XMNA1", "XMNB1"],
+                 ["VGND", "Z", "pulldown", "VGND", "nor_out", "VGND"], x, pitches,
+                 [True, True, False, True, True, True], "nfet")
+    left = strip(drawing, sheet, ["XMPN", "XMPB2", "XMPA2"], ["Z", "pullup", "VPWR", "pullup"],
+                 x, pitches[:2], None, "pfet")
+    right = strip(drawing, sheet, ["XMPA1", "XMPB1"], ["nor_out", "nor_stack", "VPWR"],
+                  gates[3] - 75 - pcells.end_length(), pitches[3:], [True, False, True], "pfet")
+    for gate in gates:
+        gate_column(drawing, gate)
+
+    # supplies
+    for index in (0, 3, 5):
+        to_rail(drawing, nmos["contacts"][index], "VGND")
+    to_rail(drawing, left["contacts"][2], "VPWR")
+    to_rail(drawing, right["contacts"][2], "VPWR")
+
+    # A: poly bridge between its two gates, pad on a pin track
+    drawing.box("poly", gates[2] - 75, t.PAD_POLY[0], gates[3] + 75, t.PAD_POLY[1])
+    a_track = t.pin_track(4)
+    _, _, li1 = pad(drawing, a_track)
+    pcells.pin(drawing, "A", a_track, t.PAD_LI1[0], t.UPPER_TRACK[1])
+    drawing.box("li1", li1[0], t.PAD_LI1[0], li1[2], t.UPPER_TRACK[1])
+
+    # B: pads on both gates, joined on the lower track
+    b_track = t.pin_track(7)
+    low, high = t.LOWER_TRACK
+    for gate in (gates[1], gates[4]):
+        _, _, li1 = pad(drawing, gate)
+        drawing.box("li1", li1[0], low, li1[2], li1[3])
+    drawing.box("li1", gates[1] - 115, low, gates[4] + 115, high)
+    pcells.pin(drawing, "B", b_track, t.PAD_LI1[0], t.PAD_LI1[1])
+    drawing.box("li1", b_track - 85, t.PAD_LI1[0], gates[4] + 115, t.PAD_LI1[1])
+
+    # Z: NMOS contact up through the band, over the upper track to the PMOS end
+    down, up = nmos["contacts"][1], left["contacts"][0]
+    drawing.box("li1", down[0], down[3], down[2], t.UPPER_TRACK[1])
+    drawing.box("li1", up[0], t.UPPER_TRACK[0], down[2], t.UPPER_TRACK[1])
+    drawing.box("li1", up[0], t.UPPER_TRACK[1], up[2], up[1])
+    z_track = t.pin_track(0)
+    pcells.pin(drawing, "Z", z_track, t.UPPER_TRACK[0], up[3])
+    drawing.box("li1", z_track - 85, t.UPPER_TRACK[0], up[2], up[3])
+
+    # nor_out: pad of the first gate, PMOS and NMOS ends on met1
+    pad(drawing, gates[0])
+    pcells.landing(drawing, gates[0], PAD_Y)
+    top = right["contacts"][0]
+    bottom = nmos["contacts"][4]
+    pmos_y = (top[1] + top[3]) // 2 - 40
+    nmos_y = (bottom[1] + bottom[3]) // 2 + 40
+    pcells.landing(drawing, contact_x(right, 0), pmos_y)
+    pcells.landing(drawing, contact_x(nmos, 4), nmos_y)
+    track = t.MET1_TRACKS[4]
+    jumper = contact_x(right, 0)
+    drawing.box("met1", gates[0] - 125, track - 85, jumper + 85, track + 85)
+    drawing.box("met1", jumper - 85, 1100, jumper + 85, pmos_y - 265)
+    drawing.box("met1", jumper - 85, 1100, contact_x(nmos, 4) + 125, 1270)
+    drawing.box("met1", contact_x(nmos, 4) - 125, nmos_y, contact_x(nmos, 4) + 125, 1270)
+
+    # pull-up node of the AOI on met1 across the PMOS band
+    ends = [contact_x(left, 1), contact_x(left, 3)]
+    for end in ends:
+        pcells.landing(drawing, end, pmos_y)
+    drawing.box("met1", ends[0] - 125, t.MET1_TRACKS[8] - 85, ends[1] + 125, t.MET1_TRACKS[8] + 85)
+    return drawing
+
+
+GENERATORS = {
+    "gals12t__tap_2":   tap,
+    "gals12t__fill_1":  lambda folder=None: fill(1, folder),
+    "gals12t__fill_2":  lambda folder=None: fill(2, folder),
+    "gals12t__fill_4":  lambda folder=None: fill(4, folder),
+    "gals12t__fill_8":  lambda folder=None: fill(8, folder),
+    "gals12t__inv_1":   inv,
+    "gals12t__merge_1": merge,
+}

@@ -1,0 +1,312 @@
+# ============================================================================
+# pcells.py: parameterised devices, contacts, taps and rails
+# ============================================================================
+
+import klayout.db as db
+
+from gals12t import rules, template as t
+
+
+class LayoutError(ValueError):
+    pass
+
+
+def nm(microns):
+    """Microns to nm on the 5 nm grid; anything off the grid is refused."""
+    value = round(microns * 1000)
+    if abs(value - microns * 1000) > 1e-6 or value % 5:
+        raise LayoutError(f"{microns} um is not on the 5 nm manufacturing grid")
+    return value
+
+
+def rule(name):
+    return nm(rules.value(name))
+
+
+def rule_other(name):
+    return nm(rules.other(name))
+
+
+def kit(name):
+    return nm(rules.KIT[name])
+
+
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
+
+class Drawing:
+    """A cell being drawn, with boxes in nm."""
+
+    def __init__(self, name, layout=None):
+        self.layout = layout or db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.name = name
+
+    def layer(self, name):
+        number, datatype = rules.LAYERS[name]
+        return self.layout.layer(number, datatype)
+
+    def box(self, name, x1, y1, x2, y2):
+        if x2 <= x1 or y2 <= y1:
+            raise LayoutError(f"{self.name}: empty {name} box ({x1}, {y1}; {x2}, {y2})")
+        for value in (x1, y1, x2, y2):
+            if value % 5:
+                raise LayoutError(f"{self.name}: {name} edge {value} nm is off the 5 nm grid")
+        self.cell.shapes(self.layer(name)).insert(db.Box(x1, y1, x2, y2))
+        return (x1, y1, x2, y2)
+
+    def label(self, name, text, x, y):
+        self.cell.shapes(self.layer(name)).insert(db.Text(text, db.Trans(db.Point(x, y))))
+
+    def region(self, name):
+        return db.Region(self.cell.begin_shapes_rec(self.layer(name))).merged()
+
+    def write(self, path):
+        self.layout.write(str(path))
+
+
+def check_count(count, what):
+    if not isinstance(count, int) or isinstance(count, bool):
+        raise LayoutError(f"{what}: cut count must be a whole number, not {count!r}")
+    if count < 2:
+        raise LayoutError(f"{what}: {count} cut in a node connection, the project needs at least 2")
+
+
+# ----------------------------------------------------------------------------
+# Contact
+# ----------------------------------------------------------------------------
+
+CUTS = {
+    # lower layer: (cut, upper layer, lower enclosure, lower enclosure along the stack)
+    "diff":  ("licon", "li1"),
+    "tap":   ("licon", "li1"),
+    "poly":  ("licon", "li1"),
+    "li1":   ("mcon", "met1"),
+}
+
+
+def cut_stack(count, size, spacing, vertical):
+    length = count * size + (count - 1) * spacing
+    return (size, length) if vertical else (length, size)
+
+
+def contact(drawing, lower, x, y, count=2, vertical=True, lower_pad=True):
+    """A column or row of cuts centred on (x, y), with the lower and upper pads.
+
+    Returns the boxes of the cuts, the lower pad and the upper pad.
+    """
+    if lower not in CUTS:
+        raise LayoutError(f"contact: unknown lower layer {lower!r}; one of {', '.join(CUTS)}")
+    check_count(count, f"contact on {lower}")
+    cut, upper = CUTS[lower]
+    size = kit("licon.size") if cut == "licon" else kit("mcon.size")
+    spacing = kit("licon.spacing") if cut == "licon" else kit("mcon.spacing")
+    width, height = cut_stack(count, size, spacing, vertical)
+    x1, y1 = x - width // 2, y - height // 2
+    if (width // 2) * 2 != width or (height // 2) * 2 != height:
+        raise LayoutError(f"contact at ({x}, {y}): odd stack size")
+
+    # cuts
+    cuts = []
+    for index in range(count):
+        step = index * (size + spacing)
+        cx, cy = (x1, y1 + step) if vertical else (x1 + step, y1)
+        cuts.append(drawing.box(cut, cx, cy, cx + size, cy + size))
+
+    # lower pad
+    pad = None
+    if lower_pad:
+        if lower == "poly":
+            side, along = rule("licon.poly.enclosure"), rule_other("licon.poly.enclosure")
+        elif lower == "li1":
+            side = along = rule("li1.mcon.enclosure")
+        elif lower == "tap":
+            side, along = rule("licon.tap.enclosure"), rule_other("licon.tap.enclosure")
+        else:
+            side, along = rule("licon.diff.enclosure"), rule_other("licon.diff.enclosure")
+        pad = grown(x1, y1, x1 + width, y1 + height, side, along, vertical)
+        drawing.box(lower, *pad)
+        if lower == "poly":
+            npc = kit("npc.enclosure")
+            drawing.box("npc", x1 - npc, y1 - npc, x1 + width + npc, y1 + height + npc)
+
+    # upper pad
+    if upper == "li1":
+        side, along = rule("li1.enclosure"), rule_other("li1.enclosure")
+    else:
+        side, along = rule("met1.enclosure"), rule_other("met1.enclosure")
+    top = grown(x1, y1, x1 + width, y1 + height, side, along, vertical)
+    drawing.box(upper, *top)
+    return cuts, pad, top
+
+
+def grown(x1, y1, x2, y2, side, along, vertical):
+    """Enclosure of side across the stack and along at its two ends."""
+    if vertical:
+        return (x1 - side, y1 - along, x2 + side, y2 + along)
+    return (x1 - along, y1 - side, x2 + along, y2 + side)
+
+
+# ----------------------------------------------------------------------------
+# Field-effect transistor
+# ----------------------------------------------------------------------------
+
+DEVICES = {
+    "nfet": "sky130_fd_pr__nfet_01v8",
+    "pfet": "sky130_fd_pr__pfet_01v8_hvt",
+}
+
+
+def contacted_width():
+    """Least finger width that takes two licons stacked across it."""
+    enclosure = rule("licon.diff.enclosure")
+    least = 2 * enclosure + 2 * kit("licon.size") + kit("licon.spacing")
+    return -(-least // 50) * 50          # rounded up to 0.05 um
+
+
+def end_length():
+    return rule("licon.gate.spacing") + kit("licon.size") + rule_other("licon.diff.enclosure")
+
+
+def fet(drawing, kind, x, y, width, length=150, gates=1, contacts=None, pitches=None,
+        poly_below=None, poly_above=None, implant=True):
+    """A fingered MOSFET with its diffusion starting at x and its channel from y.
+
+    contacts lists, for each of the gates + 1 diffusion regions, whether it is
+    contacted; both ends always are. pitches gives the gate centre distances.
+    Returns the gate centres and the li1 box of every contacted region.
+    """
+    if kind not in DEVICES:
+        raise LayoutError(f"fet: unknown device {kind!r}; one of {', '.join(DEVICES)}")
+    for name, value in (("width", width), ("length", length), ("x", x), ("y", y)):
+        if not isinstance(value, int) or isinstance(value, bool):
+            raise LayoutError(f"fet: {name} must be a whole number of nm, not {value!r}")
+    if not isinstance(gates, int) or gates < 1:
+        raise LayoutError(f"fet: gates must be a whole number of at least 1, not {gates!r}")
+    if length < kit("poly.width"):
+        raise LayoutError(f"fet: length {length} nm under the kit's {kit('poly.width')} nm")
+    contacts = list(contacts) if contacts is not None else [True] * (gates + 1)
+    if len(contacts) != gates + 1:
+        raise LayoutError(f"fet: {len(contacts)} contact flags for {gates + 1} diffusion regions")
+    if not (contacts[0] and contacts[-1]):
+        raise LayoutError("fet: both diffusion ends must be contacted")
+    if width < contacted_width():
+        raise LayoutError(f"fet: contacted finger {width} nm under {contacted_width()} nm, "
+                          "two licons do not fit across it")
+    pitches = list(pitches) if pitches is not None else [t.GATE_PITCH] * (gates - 1)
+    if len(pitches) != gates - 1:
+        raise LayoutError(f"fet: {len(pitches)} pitches for {gates} gates")
+    inner = 2 * rule("licon.gate.spacing") + kit("licon.size")
+    for index, pitch in enumerate(pitches):
+        least = length + (inner if contacts[index + 1] else kit("poly.width"))
+        if pitch - length < (inner if contacts[index + 1] else 0) or pitch < least:
+            raise LayoutError(f"fet: gate pitch {pitch} nm too small for region {index + 1}")
+
+    # gates
+    end = end_length()
+    centres = [x + end + length // 2]
+    for pitch in pitches:
+        centres.append(centres[-1] + pitch)
+    right = centres[-1] + length // 2 + end
+    drawing.box("diff", x, y, right, y + width)
+    endcap = rule("poly.endcap")
+    low = poly_below if poly_below is not None else y - endcap
+    high = poly_above if poly_above is not None else y + width + endcap
+    for centre in centres:
+        drawing.box("poly", centre - length // 2, min(low, y - endcap),
+                    centre + length // 2, max(high, y + width + endcap))
+
+    # source and drain contacts
+    edges = [x] + [c for centre in centres for c in (centre - length // 2, centre + length // 2)] + [right]
+    regions = [(edges[2 * i], edges[2 * i + 1]) for i in range(gates + 1)]
+    tops = []
+    for index, (left, right_edge) in enumerate(regions):
+        if not contacts[index]:
+            tops.append(None)
+            continue
+        if index == 0:
+            cx = right_edge - rule("licon.gate.spacing") - kit("licon.size") // 2
+        elif index == gates:
+            cx = left + rule("licon.gate.spacing") + kit("licon.size") // 2
+        else:
+            cx = (left + right_edge) // 2
+        cy = y + width // 2
+        _, _, top = contact(drawing, "diff", cx, cy, 2, True, lower_pad=False)
+        tops.append(top)
+
+    # implant and threshold
+    if implant:
+        grow = kit("implant.enclosure")
+        drawing.box("nsdm" if kind == "nfet" else "psdm", x - grow, y - grow, right + grow, y + width + grow)
+        if kind == "pfet":
+            grow = kit("hvtp.enclosure")
+            drawing.box("hvtp", x - grow, y - grow, right + grow, y + width + grow)
+    return {"gates": centres, "contacts": tops, "diff": (x, y, right, y + width)}
+
+
+# ----------------------------------------------------------------------------
+# Well tap
+# ----------------------------------------------------------------------------
+
+def tap(drawing, kind, x1, y1, x2, y2):
+    """A P+ (ptap) or N+ (ntap) well tap with two licons and its implant island."""
+    if kind not in ("ptap", "ntap"):
+        raise LayoutError(f"tap: unknown kind {kind!r}; ptap or ntap")
+    drawing.box("tap", x1, y1, x2, y2)
+    x, y = (x1 + x2) // 2, (y1 + y2) // 2
+    cuts, _, top = contact(drawing, "tap", x, y, 2, vertical=False, lower_pad=False)
+    for cut in cuts:
+        side = rule("licon.tap.enclosure")
+        if cut[0] - x1 < side or x2 - cut[2] < side or cut[1] - y1 < rule_other("licon.tap.enclosure"):
+            raise LayoutError(f"tap: box ({x1}, {y1}; {x2}, {y2}) too small for two licons")
+    grow = kit("implant.enclosure")
+    drawing.box("psdm" if kind == "ptap" else "nsdm", x1 - grow, y1 - grow, x2 + grow, y2 + grow)
+    return top
+
+
+# ----------------------------------------------------------------------------
+# Rails
+# ----------------------------------------------------------------------------
+
+def rails(drawing, width):
+    """met1 rails, and li1 rails with their mcons in cells of two sites or more."""
+    if width % t.SITE_WIDTH or width <= 0:
+        raise LayoutError(f"rails: width {width} nm is not a whole number of sites")
+    for y, name in ((0, "VGND"), (t.HEIGHT, "VPWR")):
+        drawing.box("met1", 0, y - t.MET1_RAIL, width, y + t.MET1_RAIL)
+        drawing.box("met1.pin", 0, y - t.MET1_RAIL, width, y + t.MET1_RAIL)
+        drawing.label("met1.label", name, t.RAIL_MCON_X, y)
+        if width >= 2 * t.SITE_WIDTH:
+            drawing.box("li1", 0, y - t.LI1_RAIL, width, y + t.LI1_RAIL)
+            half = kit("mcon.size") // 2
+            for x in range(t.RAIL_MCON_X, width, t.SITE_WIDTH):
+                drawing.box("mcon", x - half, y - half, x + half, y + half)
+
+
+def frame(drawing, width, pads=False):
+    """Wells, implants, threshold, npc strip and outline of a row cell."""
+    drawing.box("nwell", -t.WELL_SIDE, t.NWELL[0], width + t.WELL_SIDE, t.NWELL[1])
+    drawing.box("hvtp", 0, t.HVTP[0], width, t.HVTP[1])
+    drawing.box("nsdm", 0, t.NSDM[0], width, t.NSDM[1])
+    drawing.box("psdm", 0, t.PSDM[0], width, t.PSDM[1])
+    if pads:
+        drawing.box("npc", 0, t.NPC[0], width, t.NPC[1])
+    drawing.box("areaid", 0, 0, width, t.HEIGHT)
+    drawing.label("nwell.label", "VPB", t.RAIL_MCON_X, t.HEIGHT)
+    drawing.label("pwell.label", "VNB", t.RAIL_MCON_X, 0)
+    rails(drawing, width)
+
+
+def pin(drawing, name, x, y1, y2):
+    """An li1 pin shape on the pin track through x."""
+    half = kit("li1.width") // 2
+    drawing.box("li1", x - half, y1, x + half, y2)
+    drawing.box("li1.pin", x - half, y1, x + half, y2)
+    drawing.label("li1.label", name, x, (y1 + y2) // 2)
+
+
+def landing(drawing, x, y):
+    """Two stacked mcons joining li1 to met1 at (x, y)."""
+    return contact(drawing, "li1", x, y, 2, vertical=True, lower_pad=True)
