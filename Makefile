@@ -1,0 +1,68 @@
+# ============================================================================
+# Makefile: gals12t library views and tests
+# ============================================================================
+
+SHELL   := /bin/bash
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
+READY   := $(VENV)/installed
+SOURCES := $(wildcard gals12t/*.py cells/*/*.spice cells/*/*.v)
+
+# Time one step and print its duration
+define stage
+	@start=$$EPOCHREALTIME; $(2); status=$$?; \
+	awk -v a=$$start -v b=$$EPOCHREALTIME 'BEGIN { printf "stage %-10s %8.1f s\n", "$(1)", b - a }'; \
+	exit $$status
+endef
+
+.PHONY: all layouts docs test hazards pytest pending signoff lef doc clean
+
+all: layouts docs
+
+# ----------------------------------------------------------------------------
+# Views
+# ----------------------------------------------------------------------------
+
+$(READY): requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $(READY)
+
+layouts: build/lef/gals12t.lef
+
+build/lef/gals12t.lef: $(READY) $(SOURCES)
+	$(call stage,layouts,$(PYTHON) -m gals12t.build --out build)
+
+docs: build/doc/rules.rst
+
+build/doc/rules.rst: $(READY) gals12t/rules.py gals12t/docs.py
+	$(PYTHON) -m gals12t.docs --out build/doc
+
+# Copy the built views over the committed ones
+lef: layouts
+	cp build/lef/gals12t.lef lef/gals12t.lef
+
+doc: docs
+	cp build/doc/rules.rst doc/rules.rst
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+
+test: all hazards pytest pending signoff
+
+hazards: $(READY)
+	$(call stage,hazards,$(PYTHON) -m gals12t.hazards cells/gals12t__merge_1/gals12t__merge_1.hazard.toml)
+
+pytest: $(READY)
+	$(call stage,pytest,$(PYTHON) -m pytest tests -q)
+
+pending:
+	@echo "---- signoff/pending"
+	@grep -v '^#' signoff/pending | sed '/^$$/d'
+
+signoff: all
+	$(call stage,signoff,signoff run signoff/gals12t.toml)
+
+clean:
+	rm -rf build/gds build/lef build/doc build/signoff

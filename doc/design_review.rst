@@ -1,0 +1,100 @@
+===========================
+gals12t design review table
+===========================
+
+The plan of the library was reviewed before any design work, and its findings
+R1 to R12 were folded into the plan. A second review of the plan and the
+specification gave the cases S1 to S5. This table follows each finding into
+the library: the failing case, its severity, the fix or the reason for none,
+and the test or run that covers it. Where that test or run does not exist
+yet, the row of ``signoff/pending`` that keeps the finding open is named.
+
+1. First review
+===============
+
+The findings of the first review are listed below.
+
+====  ========  ==========================================  ============================================  ===============================================
+Id    Severity  Failing case                                Fix                                           Test or run, or pending row
+====  ========  ==========================================  ============================================  ===============================================
+R1    high      A one-site tap centred on the rail faces    gals12t__tap_2 keeps both taps inside the     signoff abutment passed on 105 junctions in 14
+                the diffusion and implant of the flipped    cell, 0.315 or more from the rail edges,      rows of both flips with the tap and fills
+                row across the shared rail.                 with implant islands under continuous         (make test). The routed block's DRC is still
+                                                            nsdm and psdm strips.                         open: review:R1.
+R2    high      The block table had no tff_1 and no net     The block gains a token-parity tff_1 and a    Open until the pipeline is routed: review:R2.
+                for tie_1, so the routed check's uses/      named constant from tie_1.
+                items fail.
+R3    high      Every Rendezvous keeps its power-up state   rendezvous_1 has CLR; transfer_1 has          Open: review:R3.
+                through CLR, and a stage that powers up     legal = "!(CLR & INIT)" and CLR recovery and
+                high never passes a token.                  removal.
+R4    high      The stage-1 register clock leads its data   A matched delay before stage 1's Rendezvous   Open: review:R4.
+                (86 to 157 ps at the slow corners with kit  and the spec row bundle_margin at every
+                cells), so stage 1 loads the previous bit.  corner.
+R5    high      A toggle's flow table has an essential      Combinational hazards are proved; essential   Open: review:R5.
+                hazard, so Unger's test cannot pass for     hazards are reported apart, with a bounded-
+                tff_1 under unbounded delays.               delay assumption measured by toggle_margin.
+R6    medium    0.29 of contacted diffusion leaves 0.04 of  Contacted ends run 0.32 past the gate and     The fet PCell refuses a contacted finger of
+                licon enclosure, under the project's 0.06.  contacted fingers are at least 0.65 wide.     0.645 and draws 0.65 with the project's
+                                                                                                          enclosures (tests/test_pcells.py).
+                                                                                                          inv_1 and merge_1 use 0.65 NMOS fingers
+                                                                                                          and pass signoff drc. The yield checker's
+                                                                                                          clean pass is open: review:R6.
+R7    medium    Two-licon pads of neighbouring gates do     A gate node may take its two licons apart;    Open until the yield checker's cases are
+                not fit at a one-site pitch.                see also S4.                                  written: review:R7.
+R8    medium    A two-mcon met1 landing beside a wire on    Cells route on li1, met1 only where needed,   merge_1 has five two-mcon landings and its
+                the next track leaves 0.13, under 0.14.     no landings on neighbouring tracks.           met1 passes signoff drc. The yield checker
+                                                                                                          on merge_1 is open: review:R8.
+R9    medium    A one-site tap or fill joins its li1 rail   gals12t__tap_2 is two sites wide; one-site    fill_1 has met1 rails only and tap_2 has two
+                to met1 through one mcon.                   cells carry met1 rails only.                  rail mcons (test_one_site_rails_are_met1_only,
+                                                                                                          signoff drc). The yield checker on them is
+                                                                                                          open: review:R9.
+R10   high      transfer_1 (53 to 62 sites) may exceed      Every row cell at most 56 sites, budgeted     The first budget is in doc/template.rst, where
+                the tap distance of one row.                before drawing; a tap column inside any       transfer_1 is estimated at 94 sites. Open
+                                                            cell that cannot meet it.                     until the sized budget: review:R10.
+R11   medium    Characterisation takes about 48             Batched ngspice runs, bracketed bisection,    Open: review:R11.
+                core-minutes at four corners.               a 25-minute stage.
+R12   medium    At 1.6 V the hvt PMOS is slower cold than   ss_n40C_1v60 is a fourth locked corner.       signoff logic ran inv_1 and merge_1 at all
+                hot.                                                                                      four corners, ss_n40C_1v60 included. No
+                                                                                                          bench has run there yet: review:R12.
+====  ========  ==========================================  ============================================  ===============================================
+
+2. Second review
+================
+
+The cases of the second review are listed below, each with what the library
+does about it. The parts that S1, S2, S3 and S5 concern are not built yet, so
+the rule each adds is written here for the part, and the case stays open on
+the pending list under the row named.
+
+====  ========  ==========================================  ============================================  ===============================================
+Id    Part      Case                                        Rule for the part                             Status
+====  ========  ==========================================  ============================================  ===============================================
+S1    transfer  DONE may come back before RUN has fallen.   Inside transfer_1, COMPLETE is held back      Holds for the plan, not built yet:
+                An INIT that follows COMPLETE within the    until RUN has fallen and the internal T       study:run_self_timed_edge:rearm.
+                RUN width gives a RUN low time too short    flip-flop can toggle again. Its bench drives
+                for the internal T flip-flop, and RUN then  INIT straight from COMPLETE, at every
+                stays high.                                 corner and across mismatch.
+S2    transfer  From INIT = Q = Qd = 1, CLR drops INIT      RUN is gated by !CLR inside transfer_1, and   Holds for the plan, not built yet:
+                before Qd, so RUN = INIT xor Qd rises       CLR has a least width that covers the delay   review:R3:clear_from_one.
+                during CLR, and a DONE after CLR toggles    line and the DONE path. A bench applies CLR
+                COMPLETE: a phantom token. legal excludes   from INIT = Q = 1 at every corner.
+                the state.
+S3    pipeline  Two 2-phase producers share stage 1's       Each producer gets its own acknowledge,       Holds for the plan, not built yet:
+                COMPLETE as acknowledge. After A's token,   COMPLETE xor the other producer's request     block:testbench:producers.
+                B sees acknowledge equal to its new         (one merge_1 each). The testbench drives two
+                request and sends again early.              independent producers that compare request
+                                                            with acknowledge and take turns.
+S4    template  Gate pads at the 0.46 pitch leave 0.24 to   The contacted gate pitch is 0.54, one         Fixed. doc/template.rst section 3;
+                the neighbouring gate, under the project's  stacked two-licon pad per gate                test_pads_at_one_site_break_the_poly_spacing
+                0.25 poly spacing.                          (doc/template.rst).                           shows 0.46 and 0.535 fail and 0.54 holds;
+                                                                                                          inv_1 and merge_1 are drawn at 0.54 and pass
+                                                                                                          signoff drc.
+S5    pipeline  bundle_margin is met with cell delays and   The bundle bench runs on the wire             Holds for the plan, not built yet:
+                ideal wires. Routed wire from dffdet_1 to   resistance and capacitance extracted from     review:R4:routed_wires.
+                dff2_1 can eat the margin, and nothing      the routed pipeline, for every data bit at
+                checks it.                                  every corner, and prints the least margin.
+====  ========  ==========================================  ============================================  ===============================================
+
+The status of S1, S2, S3 and S5 rests on reading the plan: no simulation of
+them was run, because the Transfer element and the pipeline do not exist yet.
+S4 was shown by the geometry test named.
