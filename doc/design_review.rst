@@ -69,17 +69,17 @@ the pending list under the row named.
 ====  ========  ==========================================  ============================================  ===============================================
 Id    Part      Case                                        Rule for the part                             Status
 ====  ========  ==========================================  ============================================  ===============================================
-S1    transfer  DONE may come back before RUN has fallen.   Inside transfer_1, COMPLETE is held back      Holds for the plan, not built yet:
+S1    transfer  DONE may come back before RUN has fallen.   Inside transfer_1, COMPLETE is held back      Holds for the plan model, not built yet:
                 An INIT that follows COMPLETE within the    until RUN has fallen and the internal T       study:run_self_timed_edge:rearm.
                 RUN width gives a RUN low time too short    flip-flop can toggle again. Its bench drives
                 for the internal T flip-flop, and RUN then  INIT straight from COMPLETE, at every
                 stays high.                                 corner and across mismatch.
-S2    transfer  From INIT = Q = Qd = 1, CLR drops INIT      RUN is gated by !CLR inside transfer_1, and   Holds for the plan, not built yet:
+S2    transfer  From INIT = Q = Qd = 1, CLR drops INIT      RUN is gated by !CLR inside transfer_1, and   Holds for the plan model, not built yet:
                 before Qd, so RUN = INIT xor Qd rises       CLR has a least width that covers the delay   review:R3:clear_from_one.
                 during CLR, and a DONE after CLR toggles    line and the DONE path. A bench applies CLR
                 COMPLETE: a phantom token. legal excludes   from INIT = Q = 1 at every corner.
                 the state.
-S3    pipeline  Two 2-phase producers share stage 1's       Each producer gets its own acknowledge,       Holds for the plan, not built yet:
+S3    pipeline  Two 2-phase producers share stage 1's       Each producer gets its own acknowledge,       Holds for the plan model, not built yet:
                 COMPLETE as acknowledge. After A's token,   COMPLETE xor the other producer's request     block:testbench:producers.
                 B sees acknowledge equal to its new         (one merge_1 each). The testbench drives two
                 request and sends again early.              independent producers that compare request
@@ -95,6 +95,23 @@ S5    pipeline  bundle_margin is met with cell delays and   The bundle bench run
                 checks it.                                  every corner, and prints the least margin.
 ====  ========  ==========================================  ============================================  ===============================================
 
-The status of S1, S2, S3 and S5 rests on reading the plan: no simulation of
-them was run, because the Transfer element and the pipeline do not exist yet.
-S4 was shown by the geometry test named.
+S1, S2 and S3 were run as timed behavioural models of the plan in Icarus
+(``tests/cases/review/transfer.v`` and ``producers.v``, run by
+``tests/test_review_cases.py``), because the Transfer element and the pipeline
+do not exist yet. The results are listed below. The models stand in until the
+cells' own benches exist; their delays are the ones of the cases, not of
+extracted cells.
+
+====  ===================================================  ===================================================
+Case  Plan                                                 With the rule
+====  ===================================================  ===================================================
+S1    INIT 0.65 ns after COMPLETE leaves RUN low for       all 8 tokens pass
+      50 ps; the T flip-flop misses the toggle and the
+      element locks up after 2 of 8 tokens
+S2    CLR of 0.6 ns from INIT = Q = 1 gives one RUN pulse  no RUN pulse and no token, with CLR 2.5 ns wide
+      and COMPLETE = 1 after CLR (a phantom token)
+S3    31 of 32 tokens are taken as accepted before stage   32 of 32 tokens are taken, none early
+      1 answers, and stage 1 answers 17 times
+====  ===================================================  ===================================================
+
+S5 rests on reading the plan alone. S4 was shown by the geometry test named.

@@ -44,6 +44,7 @@ pytest) are installed by `make` into build/venv from requirements.txt.
 | klayout, magic, netgen, ngspice | called by signoff |
 | python3   | 3.11 or later, with venv |
 | make, awk, patch, git | build and test scripts |
+| iverilog, vvp | timed models of the review cases |
 
 ## Documents
 
