@@ -2,8 +2,8 @@
 gals12t design review table
 ===========================
 
-The plan of the library was reviewed before any design work, and its findings
-R1 to R12 were folded into the plan. A second review of the plan and the
+The first design review of the plan found R1 to R12, which were folded into
+the plan before any design work. A second review of the plan and the
 specification gave the cases S1 to S5. This table follows each finding into
 the library: the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it. Where that test or run does not exist

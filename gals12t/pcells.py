@@ -198,11 +198,11 @@ def fet(drawing, kind, x, y, width, length=150, gates=1, contacts=None, pitches=
     pitches = list(pitches) if pitches is not None else [t.GATE_PITCH] * (gates - 1)
     if len(pitches) != gates - 1:
         raise LayoutError(f"fet: {len(pitches)} pitches for {gates} gates")
-    inner = 2 * rule("licon.gate.spacing") + kit("licon.size")
+    contacted = 2 * rule("licon.gate.spacing") + kit("licon.size")
     for index, pitch in enumerate(pitches):
-        least = length + (inner if contacts[index + 1] else kit("poly.width"))
-        if pitch - length < (inner if contacts[index + 1] else 0) or pitch < least:
-            raise LayoutError(f"fet: gate pitch {pitch} nm too small for region {index + 1}")
+        least = length + (contacted if contacts[index + 1] else rule("poly.spacing"))
+        if pitch < least:
+            raise LayoutError(f"fet: gate pitch {pitch} nm under {least} nm for region {index + 1}")
 
     # gates
     end = end_length()

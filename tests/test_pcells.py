@@ -90,8 +90,11 @@ def test_garbled_fet_regions():
         pcells.fet(Drawing("garbled"), "nfet", 0, 0, 650, gates=2, contacts=[True, True])
     with pytest.raises(LayoutError, match="both diffusion ends"):
         pcells.fet(Drawing("garbled"), "nfet", 0, 0, 650, contacts=[False, True])
-    with pytest.raises(LayoutError, match="pitch"):
-        pcells.fet(Drawing("garbled"), "nfet", 0, 0, 650, gates=2, pitches=[400])
+    with pytest.raises(LayoutError, match="pitch 455 nm under 460 nm"):
+        pcells.fet(Drawing("garbled"), "nfet", 0, 0, 650, gates=2, pitches=[455])
+    with pytest.raises(LayoutError, match="pitch 395 nm under 400 nm"):
+        pcells.fet(Drawing("garbled"), "nfet", 0, 0, 650, gates=2, contacts=[True, False, True], pitches=[395])
+    pcells.fet(Drawing("closest"), "nfet", 0, 0, 650, gates=2, contacts=[True, False, True], pitches=[400])
 
 
 # ----------------------------------------------------------------------------

@@ -23,24 +23,14 @@ module producers;
   always @(merged) if ($time > 0) complete <= #2 ~complete;
   always @(complete) if ($time > 0) taken = taken + 1;
 
-  // one token: toggle the request, wait for the acknowledge to match it; the
-  // short wait lets stage 1's count settle in the same time step
-  task send_a;
+  // one token of producer B (or A): toggle the request, wait for the
+  // acknowledge to match it; the short wait lets stage 1's count settle
+  task send(input producer_b);
     begin
-      request_a = ~request_a;
+      if (producer_b) request_b = ~request_b;
+      else request_a = ~request_a;
       sent = sent + 1;
-      wait (ack_a == request_a);
-      #0.01;
-      if (taken < sent) early = early + 1;
-      #0.5;
-    end
-  endtask
-
-  task send_b;
-    begin
-      request_b = ~request_b;
-      sent = sent + 1;
-      wait (ack_b == request_b);
+      wait (producer_b ? ack_b == request_b : ack_a == request_a);
       #0.01;
       if (taken < sent) early = early + 1;
       #0.5;
@@ -51,8 +41,8 @@ module producers;
   initial begin
     #1;
     for (index = 0; index < TOKENS; index = index + 1) begin
-      send_a;
-      send_b;
+      send(0);
+      send(1);
     end
     #10;
     $display("sent = %0d taken = %0d early = %0d", sent, taken, early);
