@@ -79,12 +79,18 @@ def check_count(count, what):
 # ----------------------------------------------------------------------------
 
 CUTS = {
-    # lower layer: (cut, upper layer, lower enclosure, lower enclosure along the stack)
-    "diff":  ("licon", "li1"),
-    "tap":   ("licon", "li1"),
-    "poly":  ("licon", "li1"),
-    "li1":   ("mcon", "met1"),
+    # lower layer: (cut, upper layer, enclosure rule of the lower, of the upper)
+    "diff":  ("licon", "li1", "licon.diff.enclosure", "li1.enclosure"),
+    "tap":   ("licon", "li1", "licon.tap.enclosure", "li1.enclosure"),
+    "poly":  ("licon", "li1", "licon.poly.enclosure", "li1.enclosure"),
+    "li1":   ("mcon", "met1", "li1.mcon.enclosure", "met1.enclosure"),
 }
+
+
+def enclosures(name):
+    """(least on every side, least along the stack) of an enclosure rule."""
+    side = rule(name)
+    return side, (rule_other(name) if rules.other(name) is not None else side)
 
 
 def cut_stack(count, size, spacing, vertical):
@@ -100,7 +106,7 @@ def contact(drawing, lower, x, y, count=2, vertical=True, lower_pad=True):
     if lower not in CUTS:
         raise LayoutError(f"contact: unknown lower layer {lower!r}; one of {', '.join(CUTS)}")
     check_count(count, f"contact on {lower}")
-    cut, upper = CUTS[lower]
+    cut, upper, lower_rule, upper_rule = CUTS[lower]
     size = kit("licon.size") if cut == "licon" else kit("mcon.size")
     spacing = kit("licon.spacing") if cut == "licon" else kit("mcon.spacing")
     width, height = cut_stack(count, size, spacing, vertical)
@@ -118,14 +124,7 @@ def contact(drawing, lower, x, y, count=2, vertical=True, lower_pad=True):
     # lower pad
     pad = None
     if lower_pad:
-        if lower == "poly":
-            side, along = rule("licon.poly.enclosure"), rule_other("licon.poly.enclosure")
-        elif lower == "li1":
-            side = along = rule("li1.mcon.enclosure")
-        elif lower == "tap":
-            side, along = rule("licon.tap.enclosure"), rule_other("licon.tap.enclosure")
-        else:
-            side, along = rule("licon.diff.enclosure"), rule_other("licon.diff.enclosure")
+        side, along = enclosures(lower_rule)
         pad = grown(x1, y1, x1 + width, y1 + height, side, along, vertical)
         drawing.box(lower, *pad)
         if lower == "poly":
@@ -133,10 +132,7 @@ def contact(drawing, lower, x, y, count=2, vertical=True, lower_pad=True):
             drawing.box("npc", x1 - npc, y1 - npc, x1 + width + npc, y1 + height + npc)
 
     # upper pad
-    if upper == "li1":
-        side, along = rule("li1.enclosure"), rule_other("li1.enclosure")
-    else:
-        side, along = rule("met1.enclosure"), rule_other("met1.enclosure")
+    side, along = enclosures(upper_rule)
     top = grown(x1, y1, x1 + width, y1 + height, side, along, vertical)
     drawing.box(upper, *top)
     return cuts, pad, top
