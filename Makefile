@@ -15,7 +15,7 @@ define stage
 	exit $$status
 endef
 
-.PHONY: all layouts docs test hazards pytest pending signoff lef doc clean
+.PHONY: all layouts docs yield test hazards pytest pending signoff lef doc clean
 
 all: layouts docs
 
@@ -33,10 +33,14 @@ layouts: build/lef/gals12t.lef
 build/lef/gals12t.lef: $(READY) $(SOURCES)
 	$(call stage,layouts,$(PYTHON) -m gals12t.build --out build)
 
-docs: build/doc/rules.rst
+docs: build/doc/rules.rst yield
 
 build/doc/rules.rst: $(READY) gals12t/rules.py gals12t/docs.py
 	$(PYTHON) -m gals12t.docs --out build/doc
+
+# Single cuts and project rules on every drawn cell
+yield: layouts
+	$(call stage,yield,$(PYTHON) -m gals12t.yieldcheck --gds build/gds --out build/yield --doc build/doc/yield.rst)
 
 # Copy the built views over the committed ones
 lef: layouts
@@ -44,6 +48,7 @@ lef: layouts
 
 doc: docs
 	cp build/doc/rules.rst doc/rules.rst
+	cp build/doc/yield.rst doc/yield.rst
 
 # ----------------------------------------------------------------------------
 # Tests
@@ -65,4 +70,4 @@ signoff: all
 	$(call stage,signoff,signoff run signoff/gals12t.toml)
 
 clean:
-	rm -rf build/gds build/lef build/doc build/signoff
+	rm -rf build/gds build/lef build/doc build/yield build/signoff
