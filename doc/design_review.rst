@@ -4,7 +4,8 @@ gals12t design review table
 
 The first design review of the plan found R1 to R12, which were folded into
 the plan before any design work. A second review of the plan and the
-specification gave the cases S1 to S5. This table follows each finding into
+specification gave the cases S1 to S5, and a third review of the changed
+plan gave T1 to T5. This table follows each finding into
 the library: the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it. Where that test or run does not exist
 yet, the row of ``signoff/pending`` that keeps the finding open is named.
@@ -35,19 +36,23 @@ R5    high      A toggle's flow table has an essential      Combinational hazard
                 tff_1 under unbounded delays.               delay assumption measured by toggle_margin.
 R6    medium    0.29 of contacted diffusion leaves 0.04 of  Contacted ends run 0.32 past the gate and     The fet PCell refuses a contacted finger of
                 licon enclosure, under the project's 0.06.  contacted fingers are at least 0.65 wide.     0.645 and draws 0.65 with the project's
-                                                                                                          enclosures (tests/test_pcells.py).
-                                                                                                          inv_1 and merge_1 use 0.65 NMOS fingers
-                                                                                                          and pass signoff drc. The yield checker's
-                                                                                                          clean pass is open: review:R6.
-R7    medium    Two-licon pads of neighbouring gates do     A gate node may take its two licons apart;    Open until the yield checker's cases are
-                not fit at a one-site pitch.                see also S4.                                  written: review:R7.
-R8    medium    A two-mcon met1 landing beside a wire on    Cells route on li1, met1 only where needed,   merge_1 has five two-mcon landings and its
-                the next track leaves 0.13, under 0.14.     no landings on neighbouring tracks.           met1 passes signoff drc. The yield checker
-                                                                                                          on merge_1 is open: review:R8.
-R9    medium    A one-site tap or fill joins its li1 rail   gals12t__tap_2 is two sites wide; one-site    fill_1 has met1 rails only and tap_2 has two
-                to met1 through one mcon.                   cells carry met1 rails only.                  rail mcons (test_one_site_rails_are_met1_only,
-                                                                                                          signoff drc). The yield checker on them is
-                                                                                                          open: review:R9.
+                                                                                                          enclosures (tests/test_pcells.py). The yield
+                                                                                                          checker (make yield) finds no single cut and
+                                                                                                          no project-rule violation in any drawn cell
+                                                                                                          (doc/yield.rst), and tests the contacted end
+                                                                                                          at 0.32 and 0.315 (tests/test_yieldcheck.py).
+R7    medium    Two-licon pads of neighbouring gates do     A gate node may take its two licons apart;    tests/test_yieldcheck.py: a gate with two
+                not fit at a one-site pitch.                see also S4.                                  separate single-licon pads on one li1 passes,
+                                                                                                          a gate with one licon and two pads on
+                                                                                                          separate li1 are reported. inv_1 and merge_1
+                                                                                                          pass signoff drc.
+R8    medium    A two-mcon met1 landing beside a wire on    Cells route on li1, met1 only where needed,   merge_1's five two-mcon landings pass signoff
+                the next track leaves 0.13, under 0.14.     no landings on neighbouring tracks.           drc and the yield checker's met1 width,
+                                                                                                          spacing and enclosure rules (make yield).
+R9    medium    A one-site tap or fill joins its li1 rail   gals12t__tap_2 is two sites wide; one-site    The yield checker finds no single cut in
+                to met1 through one mcon.                   cells carry met1 rails only.                  tap_2 (two rail mcons a rail) or fill_1 (no
+                                                                                                          li1 rail, no cut) (make yield,
+                                                                                                          doc/yield.rst).
 R10   high      transfer_1 (53 to 62 sites) may exceed      Every row cell at most 56 sites, budgeted     The first budget is in doc/template.rst, where
                 the tap distance of one row.                before drawing; a tap column inside any       transfer_1 is estimated at 94 sites. Open
                                                             cell that cannot meet it.                     until the sized budget: review:R10.
@@ -115,3 +120,30 @@ S3    31 of 32 tokens are taken as accepted before stage   32 of 32 tokens are t
 ====  ===================================================  ===================================================
 
 S5 rests on reading the plan alone. S4 was shown by the geometry test named.
+
+3. Third review
+===============
+
+The third review worked cases through the plan after the second review's
+changes. Every part it concerns is still to be built, so each finding is
+open under its own row of ``signoff/pending``.
+
+====  ========  ==========================================  ============================================  ===============================================
+Id    Severity  Failing case                                Fix                                           Test or run, or pending row
+====  ========  ==========================================  ============================================  ===============================================
+T1    high      transfer_1 needs about 94 sites, and a      transfer_1 carries tap columns at both ends,  Open: review:T1 and check:latchup.
+                row cell wider than the gap between         placed FIRM before tapcell; the project's
+                tapcell's taps fails detailed placement.    latch-up distance check on the routed block.
+T2    medium    Per-producer acknowledges flip together,    The producers take turns by a turn token,     Open: review:T2.
+                so two free-running producers cancel in     and the testbench asserts that the requests
+                the Merge element.                          never change within two merge_1 delays.
+T3    medium    DONE ends shortly after the re-arm, so a    The hold-back remembers the DONE edge in a    Open: review:T3.
+                hold-back that gates DONE clips             state variable cleared by CLR and covered
+                COMPLETE's clock.                           by the hazard study.
+T4    medium    A re-arm bench with INIT = !COMPLETE holds  INIT = COMPLETE xor START through a merge_1,  Open: review:T4.
+                INIT = 1 through CLR, outside the legal     START rising once after CLR's recovery.
+                states.
+T5    low       RUN's end alternates between tokens, so a   Every RUN bench measures two consecutive      Open: review:T5.
+                bench of the first pulse overstates the     tokens.
+                margin.
+====  ========  ==========================================  ============================================  ===============================================
