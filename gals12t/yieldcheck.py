@@ -13,6 +13,7 @@ from pathlib import Path
 import klayout.db as db
 
 from gals12t import cells, rules
+from gals12t.docs import table
 
 ROOT = Path(__file__).resolve().parent.parent
 UM = 0.001                 # database unit
@@ -541,14 +542,6 @@ def count_findings(report, kinds):
 # ----------------------------------------------------------------------------
 # Summary document
 # ----------------------------------------------------------------------------
-
-def table(rows):
-    widths = [max(len(row[i]) for row in rows) for i in range(len(rows[0]))]
-    ruler = "  ".join("=" * width for width in widths)
-    lines = [ruler, "  ".join(c.ljust(w) for c, w in zip(rows[0], widths)).rstrip(), ruler]
-    lines += ["  ".join(c.ljust(w) for c, w in zip(row, widths)).rstrip() for row in rows[1:]]
-    return lines + [ruler, ""]
-
 
 def shown(path):
     path = Path(path).resolve()
