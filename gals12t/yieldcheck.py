@@ -70,11 +70,7 @@ class Report:
 
     def by_kind(self):
         """(cut layer, lower layer) -> [node connections, cuts]."""
-        kinds = collections.defaultdict(lambda: [0, 0])
-        for connection in self.connections:
-            kinds[connection.layer, connection.lower][0] += 1
-            kinds[connection.layer, connection.lower][1] += len(connection.cuts)
-        return dict(sorted(kinds.items()))
+        return {key: [len(counts), sum(counts)] for key, counts in self.signature().items()}
 
     def signature(self):
         """(cut layer, lower layer) -> cut counts of its node connections."""
@@ -139,7 +135,7 @@ class Layers:
 
     def __init__(self, shapes):
         def get(name):
-            return shapes.get(name, db.Region()).dup()
+            return shapes.get(name, db.Region())
 
         self.diff = get("diff").merged()
         self.tap = get("tap").merged()
@@ -264,8 +260,8 @@ def implant(layers, kind, box):
     return ""
 
 
-def single_cuts(found):
-    least = rules.RULES["cuts"].project
+def single_cuts(rule, found):
+    least = rule.project
     findings = []
     for connection in found:
         if len(connection.cuts) < least:
@@ -384,7 +380,7 @@ def extension(rule, edges, region, text, keep=None):
     """Reach of region past each edge, outward from the polygon the edge bounds."""
     findings, least = [], nm(rule.project)
     for edge in edges.each():
-        outward = (int(-edge.dy() / max(1, abs(edge.dy()))), int(edge.dx() / max(1, abs(edge.dx()))))
+        outward = (-sign(edge.dy()), sign(edge.dx()))
         distance = reach(region, edge.p1, edge.p2, outward)
         distance = 0 if distance is None else distance
         if distance < least and (keep is None or keep(edge, outward)):
@@ -396,13 +392,17 @@ def nm(microns):
     return round(microns * 1000)
 
 
+def sign(value):
+    return (value > 0) - (value < 0)
+
+
 def measure(rule, layers, classes, found):
     """Findings of one rule of the table."""
     licons = {kind: classes.get(("licon", kind), []) for kind in ("diff", "tap", "poly", "none")}
     mcons = classes.get(("mcon", "li1"), [])
     name = rule.name
     if name == "cuts":
-        return single_cuts(found)
+        return single_cuts(rule, found)
     if name == "licon.diff.enclosure":
         return enclosure(rule, licons["diff"], layers.diff)
     if name == "licon.tap.enclosure":
@@ -465,13 +465,13 @@ def region_of(boxes):
 # Cells
 # ----------------------------------------------------------------------------
 
-def check(path, name, table=None):
+def check(path, name, rule_table=None):
     shapes, labels = load(path, name)
     layers = Layers(shapes)
     classes, findings = classify(layers)
     found, unjoined = connections(layers, labels, classes)
     findings += unjoined
-    for rule in table or rules.TABLE:
+    for rule in rule_table or rules.TABLE:
         findings += measure(rule, layers, classes, found)
     findings.sort(key=lambda finding: (finding.rule, finding.x, finding.y, finding.text))
     return Report(name, found, findings)

@@ -20,10 +20,10 @@ layouts = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(layouts)
 
 
-def run(drawing, folder, table=None):
+def run(drawing, folder, rule_table=None):
     path = Path(folder) / f"{drawing.name}.gds"
     drawing.write(path)
-    return check(path, drawing.name, table)
+    return check(path, drawing.name, rule_table)
 
 
 def of(report, name):
@@ -66,6 +66,12 @@ def test_licon_drawn_twice_in_one_place_is_one_cut(tmp_path):
     drawing.box("licon", pad.left, pad.bottom, pad.right, pad.top)
     report = run(drawing, tmp_path)
     assert len(of(report, "cuts")) == 1 and of(report, "cuts")[0].value == 1
+
+
+def test_cut_count_comes_from_the_table(tmp_path):
+    three = [dataclasses.replace(rules.RULES["cuts"], project=3)]
+    found = of(run(layouts.drain(2), tmp_path, three), "cuts")
+    assert [finding.value for finding in found] == [2, 2] and found[0].limit == 3
 
 
 def test_drain_with_one_licon_is_reported(tmp_path):
@@ -141,7 +147,7 @@ def test_spacing_is_measured_corner_to_corner(tmp_path):
     assert of(run(layouts.spacing("li1", 145, diagonal=True), tmp_path), "li1.spacing") == []
 
 
-def test_endcap_holds_only_at_gates_and_uncontacted_ends_are_free(tmp_path):
+def test_uncontacted_end_is_free_and_a_missing_endcap_is_reported(tmp_path):
     assert of(run(layouts.uncontacted_end(250), tmp_path), "diff.contacted") == []
     assert of(run(layouts.endcap(0), tmp_path), "poly.endcap")[0].value == 0
 
@@ -170,12 +176,11 @@ def test_one_good_pair_is_enough(tmp_path, sides):
     assert of(run(layouts.enclosed("li1", "licon", *sides), tmp_path), "li1.enclosure") == []
 
 
-@pytest.mark.parametrize("low, high", [(25, 50), (50, 25)])
-def test_nearest_edge_of_a_notched_shape_is_measured(tmp_path, low, high):
-    found = of(run(layouts.notched(low, high), tmp_path), "li1.enclosure")
+@pytest.mark.parametrize("past, at", [((25, 50), (30, 50)), ((50, 25), (50, 30))])
+def test_nearest_edge_of_a_notched_shape_is_measured(tmp_path, past, at):
+    found = of(run(layouts.notched(*past), tmp_path), "li1.enclosure")
     assert len(found) == 1 and found[0].value == pytest.approx(0.025)
-    assert of(run(layouts.notched(30 if low < high else 50, 50 if low < high else 30), tmp_path),
-              "li1.enclosure") == []
+    assert of(run(layouts.notched(*at), tmp_path), "li1.enclosure") == []
 
 
 @pytest.mark.parametrize("mirrored, corner", [(False, "top-left"), (True, "top-right")])

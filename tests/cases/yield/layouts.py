@@ -4,11 +4,12 @@
 # Every case is drawn into a GDS at test time; none is committed. Sizes are
 # in nm, and each builder takes the one distance that its test moves.
 
-from gals12t import pcells
+import klayout.db as db
+
+from gals12t import pcells, rules
 from gals12t.pcells import Drawing
 
 LICON = 170
-MCON = 170
 
 
 def cut(drawing, layer, x, y, size=LICON):
@@ -157,15 +158,15 @@ def unknown_layer():
     drawing = Drawing("unknown_layer")
     drawing.box("li1", 0, 0, 230, 500)
     index = drawing.layout.layer(99, 0)
-    drawing.cell.shapes(index).insert(pcells.db.Box(0, 0, 100, 100))
+    drawing.cell.shapes(index).insert(db.Box(0, 0, 100, 100))
     return drawing
 
 
 def slanted():
     drawing = Drawing("slanted")
-    index = drawing.layout.layer(*pcells.rules.LAYERS["li1"])
-    points = [pcells.db.Point(*xy) for xy in ((0, 0), (500, 0), (700, 200), (0, 200))]
-    drawing.cell.shapes(index).insert(pcells.db.Polygon(points))
+    index = drawing.layout.layer(*rules.LAYERS["li1"])
+    points = [db.Point(*xy) for xy in ((0, 0), (500, 0), (700, 200), (0, 200))]
+    drawing.cell.shapes(index).insert(db.Polygon(points))
     return drawing
 
 
@@ -175,10 +176,9 @@ def corner_notch(x, y, mirrored=False):
     drawing = Drawing(f"corner_notch_{x}_{y}_{int(mirrored)}")
     cut(drawing, "licon", 0, 0)
     drawing.box("diff", -200, -200, 400, 400)
+    drawing.box("li1", -30, -80, 200, y)
     if mirrored:
-        drawing.box("li1", -30, -80, 200, y)
         drawing.box("li1", -30, y, LICON - x, 250)
     else:
-        drawing.box("li1", -30, -80, 200, y)
         drawing.box("li1", x, y, 200, 250)
     return drawing
