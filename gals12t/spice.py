@@ -91,6 +91,13 @@ def read(path):
         raise LayoutError(f"{path}: no .subckt line")
     if ports[-4:] != list(SUPPLIES):
         raise LayoutError(f"{path}: ports must end with {' '.join(SUPPLIES)}")
+    # SPICE folds case, so CLR and clr would be one node in every simulator
+    seen = {}
+    for net in sorted({net for device in devices.values()
+                       for net in (device.drain, device.gate, device.source)} | set(ports)):
+        if net.lower() in seen:
+            raise LayoutError(f"{path}: nets {seen[net.lower()]} and {net} differ only in case")
+        seen[net.lower()] = net
     for device in devices.values():
         body = "VNB" if device.kind == "nfet" else "VPB"
         if device.body != body:
