@@ -2,37 +2,138 @@
 gals12t hazard study
 =======================
 
-No element of the library is drawn before its next-state equations are proved.
-Each element's state graph is written from the report *Design of Control
-Modules for Use in a Globally Asynchronous, Locally Synchronous Design
-Methodology* (section 2), its equations are derived from the graph by
-``gals12t/hazards``, compared with the report's with z3, and checked with z3
-for combinational hazards under the element's environment. The Merge element
-is the first. Branch, Rendezvous, the T flip-flop and the Transfer element
-follow before they are drawn, together with the essential hazards of the
-toggle and the check on the gate-level structure of each schematic.
+No element of the library is drawn before its next-state equations are
+proved. Each element's state graph is written from the report *Design of
+Control Modules for Use in a Globally Asynchronous, Locally Synchronous Design
+Methodology* (section 2). ``gals12t/hazards`` derives the equations from the
+graph, compares them with the report's with z3, checks them with z3 for
+combinational hazards under the element's environment, checks the gate-level
+structure of the schematic in the same way, and runs Unger's ternary test for
+essential hazards. Every element of the first release passes. The T
+flip-flop, and with it the two inside the Transfer element, has the essential
+hazard of every toggle, which is replaced by a bounded-delay assumption
+(section 5.4).
 
-1. Merge element (gals12t__merge_1)
+The figures in this document were made by the following command, which
+``make hazards`` runs on every specification in ``cells/``.
+
+.. code-block:: text
+
+   python -m gals12t.hazards cells/*/*.hazard.toml
+
+It exits with 0 when every element passes, 1 on a hazard, a mismatch or an
+essential hazard without its assumption, and 2 on a specification or
+schematic that cannot be checked or on an undecided query.
+
+1. Method
+=========
+
+1.1 State graphs and environments
+---------------------------------
+
+Each element has a specification ``cells/NAME/NAME.hazard.toml`` that lists
+its inputs, outputs and state variables, its environment, the report's
+equations and the reachable state graph. A code gives one bit per signal. An
+edge changes one output or state variable, or one input in a single-input
+environment. In a multiple-input environment an edge may change several
+inputs together. Inputs change only in stable states, except inputs that the
+specification lists as free, which may move while an output settles. The
+reader refuses a graph in which a move withdraws another signal's
+excitation. Signals that are excited together may also move together, so
+those simultaneous changes are added as transitions.
+
+The report's Petri nets (Figures 5a, 6a and 7a) are not part of the text of
+the report that the project holds, so each graph is written from the
+element's description in section 2 of the report.
+
+1.2 Equations
+-------------
+
+The next-state equation of each output and state variable is derived from
+the graph by a Quine-McCluskey reduction. The cover is the smallest set of
+prime implicants, then the one with the fewest literals, that holds every
+on-set point and every static-1 transition inside one product. Unreachable
+codes are don't-cares. z3 then proves that the derived equation equals the
+report's on every reachable state. Where the project adds a clear, the
+report's equation holds only while the clear is low, so the comparison is
+limited to those states (the ``where`` key). The cover that the schematic
+implements is given in the specification where it differs from the derived
+one, and z3 proves that it equals the graph on every reachable state.
+
+1.3 Hazards of the equations
+----------------------------
+
+Every transition of the graph is a transition of the next-state logic. For a
+transition from a to b over the cube C, a two-level cover is hazard-free when
+the following holds (Nowick and Dill).
+
+* A static-1 transition has one product that holds 1 over all of C.
+* A static-0 transition has no product that can become 1 in C.
+* A dynamic transition with 1-end e has each product that can become 1 in C
+  also holding e, and each point of C where the cover is 1 sharing one
+  product with e.
+
+A product that holds both polarities of a changing variable counts as able to
+become 1, as in a ternary simulation. Each condition is a z3 query for a
+counterexample, repeated with each found transition excluded until it is
+unsatisfiable. Each query is limited to 1,000,000 z3 resource units (rlimit),
+which is a count and not a time. A query that returns unknown or hits the
+limit ends the study with an error.
+
+1.4 Gate-level structure
+------------------------
+
+The gate-level structure is the list of static CMOS stages of the schematic,
+each one inverting stage over AND and OR of nets (an inverter, NOR, AOI or a
+complex gate). The loops are cut at the graph's outputs and state variables,
+and the rest must be free of loops. The check has three parts.
+
+* Function. At every reachable state the stages give each graph signal's
+  driver the next value of the graph.
+* Hazards. Each stage is atomic with any delay, and each branch of a net has
+  its own delay. For each transition of the graph, every net is classed as
+  stable, clean (one change) or hazardous. A stage whose clean inputs switch
+  in any order is clean when its output is constant over the cube of its
+  inputs (static), or when its output, once at its end value, stays there on
+  every further switch (dynamic). A hazardous input spoils the output unless
+  the stage ignores it over the whole cube. A hazard on a graph signal's
+  driver or on an output stage fails the element. A hazard on an inner net
+  that no later stage lets through is listed as masked.
+* Schematic. ``cells/NAME/NAME.spice`` is read, the channel-connected group
+  of each output net is found, and its pull-down and pull-up networks are
+  evaluated at every input level. They must be complementary, and each stage
+  must read the same nets and give the same function as the list. A stage
+  over 12 inputs is refused, so each check visits at most 4,096 points. The
+  Transfer element's schematic is compared part by part through net maps.
+
+1.5 Essential hazards
+---------------------
+
+Essential hazards are reported apart. Unger's ternary test is run on the
+equations (each graph signal delayed) and on the stages (each stage
+delayed). For every input change from a stable state, algorithm A sets the
+changing inputs to X and widens every delayed signal to X where it may
+change, and algorithm B then sets the inputs to their new values and
+iterates to a fixed point. A graph signal still at X marks a possible
+essential hazard or critical race. Both algorithms settle within one pass per
+signal, and the run stops with an error after four times that count. The
+flow-table test of the same name is also run: from every stable state where
+the environment allows an input to change three times, one change and three
+changes must end in the same stable state.
+
+A specification with an essential hazard must state the bounded-delay
+assumption that replaces the unbounded-delay model, and a specification that
+states one must have a hazard to which it applies. The element fails
+otherwise.
+
+2. Merge element (gals12t__merge_1)
 ===================================
 
-1.1 Behaviour and environment
------------------------------
-
 Merge joins two 2-phase request lines into one. A transition on A or B causes
-one transition on Z, as section 2.3 of the report *Design of Control Modules
-for Use in a Globally Asynchronous, Locally Synchronous Design Methodology*
-describes. The element has no feedback path and is hazard-free only when one
-input changes at a time.
-
-The environment is single-input change. An input may change only in a stable
-state, and the environment then waits for Z before it changes an input again.
-The report's Petri net (Figure 5a) is not part of the text of the report that
-the project holds, so the state graph is written from the description in
-section 2.3. It is kept in
-``cells/gals12t__merge_1/gals12t__merge_1.hazard.toml``.
-
-The reachable states are listed below, coded as (A, B, Z) from the initial
-state 000.
+one transition on Z (Eq. 3, c' = a xor b, section 2.3 of the report). The
+element has no feedback path and is hazard-free only when one input changes
+at a time, so the environment is single-input change. The reachable states
+are listed below, coded as (A, B, Z).
 
 =========  =========  ===============
 Code       State      Successors
@@ -47,106 +148,296 @@ Code       State      Successors
 001        Z excited  000
 =========  =========  ===============
 
-All eight codes are reachable, so the next-state table of Z has no
-don't-care entries.
+The derived equation is Z' = !A & B | A & !B, which equals Eq. 3 on all eight
+states. The schematic is a NOR2 (nor_out = !(A | B)) followed by an AOI21
+(Z = !(nor_out | A & B)).
 
-1.2 Equations
--------------
+3. Branch element (gals12t__branch_1)
+=====================================
 
-The next-state equation of each output is derived from the state graph by a
-Quine-McCluskey reduction. The cover is the smallest set of prime implicants,
-then the one with the fewest literals, that holds every on-set point and every
-static-1 transition of the environment inside one product. Unreachable codes
-are don't-cares. The derived and the report's equations are compared below.
+Branch passes one input to two outputs through two separate buffers (Eq. 4,
+b' = a and c' = a, section 2.4 of the report). A change of A excites X1 and
+X2, which move in either order or together, and A changes again only when
+both have moved. The graph has 8 states, 2 of them stable, and 12
+transitions, 2 of which move both outputs together. The derived equations are
+X1' = A and X2' = A, equal to Eq. 4. Each buffer is two inverters
+(x1b = !A, X1 = !x1b and x2b = !A, X2 = !x2b), so a load on one output never
+slows the other.
 
-==========  ========================  ================================
-Equation    Text                      Source
-==========  ========================  ================================
-Derived     Z' = !A & B | A & !B      state graph
-Report      Z' = A ^ B                Eq. 3 (c' = a xor b)
-==========  ========================  ================================
+4. Rendezvous element (gals12t__rendezvous_1)
+=============================================
 
-z3 shows that the derived equation equals the report's equation on all eight
-reachable states.
+4.1 Behaviour and environment
+-----------------------------
 
-1.3 Hazard conditions
----------------------
+The Rendezvous raises Z after both inputs have risen and lowers it after both
+have fallen (Eq. 5, c' = ab + ac + bc, section 2.5 of the report). The
+project adds a clear, Z' = !CLR (AB + AZ + BZ), because a Rendezvous that
+powers up high would otherwise keep Z through the pipeline's clear.
 
-Every edge of the reachable graph is a transition of the combinational logic.
-The input edges leave stable states. The output edges that follow them change
-Z, which is a logic input of a next-state equation in general, although the
-derived equation of Merge does not use it. For a transition from a to b over
-the cube C:
+The environment is multiple-input change, coded as (A, B, CLR, Z). With CLR
+low, an input that differs from Z may move towards !Z alone or together with
+the other input, and an input that has moved may move back before Z does.
+The two inputs never move in opposite directions together, because the
+middle point of such a change excites Z. CLR rises in any stable state. While
+CLR is high, Z falls and A and B may move alone or together in any direction,
+also while Z is still falling, which is the case inside the Transfer element
+where the clear moves both inputs of the COMPLETE gate. CLR falls with Z low
+and the inputs steady. The graph has 16 states, 10 of them stable, and 54
+transitions.
 
-* A static-1 transition is hazard-free when one product holds 1 over all of C.
-* A static-0 transition is hazard-free when no product can become 1 in C.
-* A dynamic transition with 1-end e is hazard-free when each product that can
-  become 1 in C also holds e, and each point of C where the cover is 1 shares
-  one product with e (Nowick and Dill).
+4.2 Equations and structure
+---------------------------
 
-A product that holds both polarities of a changing variable counts as able to
-become 1, as in a ternary simulation. Each condition is a z3 query for a
-counterexample. A satisfiable query gives a hazard and its transition, and the
-query is repeated with that transition excluded until it is unsatisfiable. Each
-query is limited to 1,000,000 z3 resource units (rlimit). The largest query of
-the Merge study and of the test cases uses fewer than 4,000. A query that
-returns unknown or hits the limit fails the study.
+The equations are compared below.
 
-1.4 Results
------------
+==========  ==================================================  ======================
+Equation    Text                                                Source
+==========  ==================================================  ======================
+Derived     Z' = B & !CLR & Z | A & !CLR & Z | A & B & !CLR     state graph
+Report      Z' = A & B | A & Z | B & Z                          Eq. 5, where CLR = 0
+Schematic   Z' = !CLR & (A & B | A & Z | B & Z)                 two stages below
+==========  ==================================================  ======================
 
-The study was run with the following command. It exits with 0 on a pass, 1 on
-a hazard or a mismatch, and 2 on a file that cannot be checked or an undecided
-query.
+The schematic is a majority gate with Z fed back, maj_n = !(A & B | A & Z |
+B & Z), and a NOR2 output stage, Z = !(maj_n | CLR). The opposite change of
+both inputs while CLR is high can glitch maj_n, which the NOR2 masks while
+CLR holds Z low. These four transitions are listed as masked.
+
+5. T flip-flop (gals12t__tff_1)
+===============================
+
+5.1 Behaviour and environment
+-----------------------------
+
+Q toggles on each rising edge of T and CLR clears it. The report gives the
+T flip-flop of the Transfer element as Eq. 1 (section 2.1), with x, y1 and y2
+named T, y1 and y2 here and y2 as the output.
 
 .. code-block:: text
 
-   python -m gals12t.hazards cells/gals12t__merge_1/gals12t__merge_1.hazard.toml
+   y1' = !T & y2 | y1 & y2 | T & y1
+   y2' = !T & y2 | !y1 & y2 | T & !y1
 
-The checks on the derived cover of Z are listed below.
+T toggles y2 on its rising edge, and y1 follows y2 on its falling edge. The
+project's clear sets y1 and clears y2. That is the stable state of T = 1 with
+Q = 0, so a clear released with T high or low leaves Q at 0 and never toggles
+it. CLR changes only while T is steady and the element is stable, and T may
+change while CLR is high. The environment is single-input change, coded as
+(T, CLR, y1, y2). The graph has 15 states, 6 of them stable, and 23
+transitions, one of which moves y1 and y2 together under CLR.
 
-================  ===========  =======
-Check             Cases        Result
-================  ===========  =======
-report equation   8 states     pass
-state graph       8 states     pass
-static-1          2            pass
-static-0          2            pass
-dynamic           8            pass
-================  ===========  =======
+5.2 Equations
+-------------
 
-The two static-1 transitions are Z changes at A = 1, B = 0 and at A = 0,
-B = 1. The two static-0 transitions are Z changes at A = B = 0 and at
-A = B = 1. The eight dynamic transitions are the input changes. Merge is free
-of static and dynamic combinational hazards under single-input change.
+The derived equations equal Eq. 1 on every reachable state with CLR low. The
+cover that the schematic implements adds the clear, as follows. The product
+T & y1 holds y1 while CLR falls with T high.
 
-1.5 Test cases
+.. code-block:: text
+
+   y1' = CLR | !T & y2 | y1 & y2 | T & y1
+   y2' = !CLR & !T & y2 | !CLR & !y1 & y2 | !CLR & T & !y1
+
+5.3 Structure
+-------------
+
+The stages of the schematic are listed below.
+
+======  =================================================  ==================================
+Net     Stage                                              Role
+======  =================================================  ==================================
+tb      !T                                                 T buffer, so the pin loads one inverter
+tp      !tb                                                true phase of T
+clrb    !CLR                                               clear, active low
+n1      !(CLR | tb & y2 | y1 & y2 | tp & y1)               complement of y1's next state
+y1      !n1                                                state variable
+y1b     !y1                                                !y1 for y2's gate
+m2      !(clrb & (tb & y2 | y1b & y2 | tp & y1b))          complement of y2's next state
+y2      !m2                                                state variable
+Q       !m2                                                output, outside the loop
+======  =================================================  ==================================
+
+y2's gate reads !y1 from its own inverter on y1 and never n1. When T falls,
+tb rises and n1 falls one stage later, so a tb branch to m2 that lags n1 would
+glitch y2. The gate-level check finds exactly this hazard on both falling
+edges of T when m2 reads n1 (test case ``tff_next_state``), while the
+equations pass.
+
+5.4 Essential hazard and its assumption
+---------------------------------------
+
+A toggle's flow table has an essential hazard by nature. From T = 0 with
+y1 = y2 = 0, one change of T ends in y2 = 1 and three changes end in y2 = 0.
+Unger's ternary test leaves y1 and y2 at X after every change of T, on the
+equations and on the stages, so no realisation passes it under unbounded
+delays. The changes of CLR pass. The study replaces the unbounded-delay model
+by the following assumption.
+
+   Every branch of the T fork (tb and tp at the gates of n1 and m2) settles
+   before the first state variable that the change excites (n1 and y1, or
+   m2 and y2) crosses half the supply.
+
+The tightest case is the falling edge of T with Q = 1. tb rises at n1 and m2,
+n1 falls and y1 rises, and y1b falls at m2, where tb must already be high.
+The margin is three stages (n1, y1 and y1b) less the skew between the two
+branches of tb. The bench behind spec row toggle_margin measures the margin
+(tff_race.margin_ps) at the fast corner across mismatch.
+
+6. Transfer element (gals12t__transfer_1)
+=========================================
+
+6.1 Structure
+-------------
+
+The Transfer element turns an INIT transition into a RUN pulse and a DONE
+pulse into a COMPLETE transition (section 2.1 and Figure 1a of the report).
+It is studied as its parts, listed below. Each part is checked on the
+element's schematic through a net map.
+
+==================  ============================  ===================================================
+Part                Specification                 Nets in the element
+==================  ============================  ===================================================
+RUN gate            transfer_1.run.hazard.toml    INIT, qd, clear to run_i, buffered to RUN
+lower T flip-flop   tff_1.hazard.toml             T = run_i, state l_y1 and l_y2
+delay line          transfer_1.delay.hazard.toml  l_y2 to qd
+upper T flip-flop   tff_1.hazard.toml             T = DONE, state u_y1 and u_y2
+COMPLETE gate       rendezvous_1.hazard.toml      A = u_y2, B = l_y1, CLR = clear, Z = COMPLETE
+==================  ============================  ===================================================
+
+CLR is buffered to clrb and clear inside the element. RUN is INIT xor qd, gated
+by clear. The lower flip-flop toggles l_y2 on RUN's rise, the delay line returns
+l_y2 as qd, and RUN falls when qd has followed. l_y1 follows l_y2 once RUN
+has fallen, which is the re-arm. DONE toggles u_y2 in the upper flip-flop,
+which remembers the DONE edge. The COMPLETE gate is a C-element of the DONE
+parity u_y2 and the re-arm parity l_y1, so COMPLETE toggles once both have
+moved. COMPLETE is held back until RUN has fallen and the lower flip-flop is
+re-armed, even when DONE rises during RUN and ends before the re-arm, and
+DONE itself is never gated, so the upper flip-flop sees DONE's whole width.
+
+6.2 RUN gate
+------------
+
+The RUN gate is merge_1's XOR with clear added to its AOI (rnor = !(INIT | qd),
+run_i = !(clear | rnor | INIT & qd)) and a two-inverter buffer to RUN, whose
+first stage runb is also the lower flip-flop's tb. Its environment, coded as
+(INIT, qd, clear, run_i), is multiple-input change. INIT changes only while
+the element is idle (INIT = qd, RUN low), which the requester ensures by
+waiting for COMPLETE. qd changes only while RUN is high. clear rises only while
+the element is idle, INIT and qd may then move alone or together, and clear
+falls with INIT = qd = 0. The graph has 12 states, 8 of them stable, and 23
+transitions. The derived equation equals INIT xor qd (Figure 1a of the
+report) where clear is low. The opposite change of INIT and qd while clear is
+high can glitch rnor, which clear masks.
+
+6.3 T flip-flops
+----------------
+
+Both flip-flops have the stages of gals12t__tff_1 without its clrb stage and
+Q inverter. Their clrb is the first stage of the element's CLR buffer, so
+clear = !clrb, and the study of section 5 treats CLR and clrb as one change
+with independent delays, which covers either order. Each has the essential
+hazard and the assumption of section 5.4. The lower flip-flop's T is run_i,
+whose tb (runb) and tp (l_tp) are two stages apart as in tff_1.
+
+6.4 Delay line
 --------------
 
-The checker itself is tested by ``tests/test_hazards.py`` on the cases in
-``tests/cases/hazards/``. The cases and their expected results are listed
-below. All of them give the expected result.
+The delay line is four long-channel inverters in a chain (dl1, dl2, dl3 and
+qd), whose channel length is given in doc/sizing.rst. Its environment, coded
+as (l_y2, qd), is single-input change, because l_y2 changes once per RUN
+pulse and RUN stays high until qd has followed. The graph has 4 states, 2 of
+them stable, and 4 transitions. Each stage has one input, so every transition
+is clean. The delay line sets the RUN width, which is a bounded delay by
+design and is measured by the RUN benches (spec rows run_width and
+run_width_mismatch).
 
-==========================  ======================================  =====================================
-Case                        Cover                                   Expected result
-==========================  ======================================  =====================================
-consensus_missing           F = A & !C | B & C                      static-1 on C at A = B = 1, both ways
-consensus_missing_reversed  same, inputs listed as C, B, A          the same two transitions
-consensus_full              F = A & !C | B & C | A & B              pass
-merge_pos_expansion         Z' = A & !A | A & !B | !A & B | B & !B  dynamic on all eight input changes
-merge_split_term            Z' = A & !B & !Z | A & !B & Z | !A & B  static-1 on Z at A = 1, B = 0
-merge_wrong_report          report Z' = A | B                       mismatch at A = B = 1
-garbled_equation            Z' = (A ^ B                             error, syntax
-unknown_variable            Z' = A ^ C                              error, unknown variable C
-inconsistent_successor      successor 111 of 100                    error, two signals change
-excited_input               B changes in 100                        error, input change while excited
-cover_not_sop               Z' = A ^ B as a cover                   error, not a sum of products
-not_toml                    broken table header                     error, not valid TOML
-missing file                none                                    error, file not found
-==========================  ======================================  =====================================
+6.5 Conditions between the parts
+--------------------------------
 
-A limit of one resource unit is also tested. It must end the study with an
-error, never with a pass.
+The parts are proved under their own environments. The element holds them
+to those environments under the following conditions, which the Transfer
+element's benches measure.
 
-Covers given with ``--cover`` or the ``cover`` key must be two-level sums of
-products. The gate-level structure of the schematic is not part of this study.
+* RUN stays high until the lower flip-flop has settled, which the delay line
+  ensures with a margin of its whole delay (spec rows run_width and
+  run_width_mismatch).
+* DONE rises after RUN has risen and ends before the next RUN, and CLR rises
+  only while the element is idle with DONE low. CLR is at least as wide as
+  the delay line and the DONE path, and INIT is low when CLR falls.
+* The requester changes INIT only after COMPLETE.
+
+No state graph of the whole element is built. The re-arm bench of the
+architecture's section 8.3 passes tokens through the whole element.
+
+7. Verdicts
+===========
+
+The verdicts of the study are listed below. Moves are the transitions of the
+graph, including simultaneous moves of signals excited together.
+
+=============================  ======  =====  ========  ==========  ==========  ===========================
+Element                        States  Moves  Equation  Hazards     Stages      Essential hazard
+=============================  ======  =====  ========  ==========  ==========  ===========================
+gals12t__merge_1               8       12     Eq. 3     pass        pass        none
+gals12t__branch_1              8       12     Eq. 4     pass        pass        none
+gals12t__rendezvous_1          16      54     Eq. 5     pass        pass        none
+gals12t__tff_1                 15      23     Eq. 1     pass        pass        flagged, assumption stated
+gals12t__transfer_1 RUN gate   12      23     Fig. 1a   pass        pass        none
+gals12t__transfer_1 delay      4       4      Fig. 1a   pass        pass        none
+=============================  ======  =====  ========  ==========  ==========  ===========================
+
+Hazards are those of the equations and Stages those of the gate-level
+structure, each with its schematic.
+
+8. Test cases
+=============
+
+The study is tested by ``tests/test_hazards.py`` on the cases in
+``tests/cases/hazards/`` and on the element specifications. The cases and
+their expected results are listed below. All of them give the expected
+result.
+
+===================================  ==========================================  ==========================================
+Case                                 Content                                     Expected result
+===================================  ==========================================  ==========================================
+consensus_missing                    F = A & !C | B & C                          static-1 on C at A = B = 1, both ways
+consensus_missing_reversed           same, inputs listed as C, B, A              the same two transitions
+consensus_full                       F = A & !C | B & C | A & B                  pass
+gate_consensus_missing               AOI without A & B, equation with it         stage hazard on F, C at A = B = 1, both ways
+gate_consensus_missing_reversed      same, inputs and stages reversed            the same two transitions
+gate_consensus_full                  AOI with A & B                              pass
+tff_next_state                       tff_1 with n1 in y2's gate                  stage hazard on y2 at both falls of T
+stage_function                       NAND where the table is OR                  function mismatch at A = 0, B = 1
+merge_pos_expansion                  Z' = A & !A | A & !B | !A & B | B & !B      dynamic on all eight input changes
+merge_split_term                     Z' = A & !B & !Z | A & !B & Z | !A & B      static-1 on Z at A = 1, B = 0
+merge_wrong_report                   report Z' = A | B                           mismatch at A = B = 1
+essential_missing                    tff_1 without its assumption                fail
+essential_stale                      Merge with an assumption                    fail
+schematic_differs                    Merge stages, AOI21 reads A for B           schematic mismatch
+schematic_fights                     AOI21 pull-down and pull-up disagree        error, stage fights
+schematic_passgate                   XOR with a transmission gate                error, not a static CMOS stage
+schematic_missing                    schematic file absent                       error, schematic not found
+stage_not_cmos                       F = A & B as a stage                        error, not one static CMOS stage
+stage_loop                           loop p, q not cut                           error, loop not cut
+stage_undriven                       no stage drives F                           error
+stage_twice                          n driven twice                              error
+graph_disabled                       X withdrawn by Y                            error, excitation withdrawn
+graph_burst_single                   two inputs in a single-input environment    error
+graph_free_output                    an output listed as free                    error
+graph_oscillates                     Z excited in both values while A is high    error, no stable state after the change
+garbled_equation                     Z' = (A ^ B                                 error, syntax
+unknown_variable                     Z' = A ^ C                                  error, unknown variable C
+inconsistent_successor               successor 111 of 100                        error, two signals change
+excited_input                        B changes in 100                            error, input change while excited
+cover_not_sop                        Z' = A ^ B as a cover                       error, not a sum of products
+not_toml                             broken table header                         error, not valid TOML
+missing file                         none                                        error, file not found
+===================================  ==========================================  ==========================================
+
+The tests also check that the toggle is flagged by the ternary test after
+every change of T on both levels and by the flow-table test, that the
+Rendezvous takes both inputs together, a stage of 12 inputs and one of 13
+(refused) in a specification and in a schematic, the ternary logic, a
+ternary run cut off by its pass count, and a limit of one z3 resource unit,
+which must end the study with an error and never with a pass.

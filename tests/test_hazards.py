@@ -7,7 +7,8 @@ import pathlib
 import pytest
 
 from gals12t import hazards
-from gals12t.hazards import prove
+from gals12t.hazards import essential, prove, schematic
+from gals12t.hazards import spec as spec_module
 from gals12t.hazards.__main__ import main
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -124,3 +125,245 @@ def test_rlimit_hit_fails(capsys):
         prove.hazards(element, hazards.derive(element, "Z"), "dynamic", 1, "the dynamic check")
     assert main([str(MERGE), "--rlimit", "1"]) == 2
     assert "could not decide" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Elements of the first release
+# ----------------------------------------------------------------------------
+
+CELLS = ROOT / "cells"
+SPECS = sorted(CELLS.glob("*/*.hazard.toml"))
+
+
+def spec(name):
+    return CELLS / name.split(".")[0] / f"{name}.hazard.toml"
+
+
+@pytest.mark.parametrize("path", SPECS, ids=lambda path: path.name)
+def test_every_element_passes(path):
+    result = hazards.study(hazards.load(path), root=ROOT)
+    assert result.combinational
+    assert result.passed
+
+
+def test_tff_matches_eq1_where_clear_is_low():
+    element = hazards.load(spec("gals12t__tff_1"))
+    result = hazards.study(element, root=ROOT)
+    assert result.report == {"y2": None, "y1": None}
+
+    # without the limit, the report's Eq. 1 differs where CLR sets y1
+    element.where = None
+    result = hazards.study(element, root=ROOT)
+    point = result.report["y1"]
+    assert point is not None and element.named(point)["CLR"] == 1
+
+
+def test_rendezvous_matches_eq5_where_clear_is_low():
+    element = hazards.load(spec("gals12t__rendezvous_1"))
+    assert hazards.study(element, root=ROOT).report == {"Z": None}
+    element.where = None
+    point = hazards.study(element, root=ROOT).report["Z"]
+    assert element.named(point)["CLR"] == 1
+
+
+def test_rendezvous_takes_both_inputs_together():
+    element = hazards.load(spec("gals12t__rendezvous_1"))
+    assert ("0000", "1100") in element.transitions and ("1101", "0001") in element.transitions
+    result = hazards.study(element, root=ROOT)
+    assert not result.gate_hazards
+    # the opposite change of both inputs under CLR glitches only the masked majority gate
+    assert {(start, end) for start, end, _ in result.masked} == {
+        ("1011", "0111"), ("0111", "1011"), ("1010", "0110"), ("0110", "1010")}
+
+
+def test_branch_outputs_move_together():
+    element = hazards.load(spec("gals12t__branch_1"))
+    assert element.concurrent == [("100", "111"), ("011", "000")]
+
+
+# ----------------------------------------------------------------------------
+# Gate level
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["gate_consensus_missing.toml", "gate_consensus_missing_reversed.toml"])
+def test_stage_without_consensus(name):
+    element = hazards.load(CASES / name)
+    result = hazards.study(element)
+    assert not any(result.hazards.values())
+    moves = {(tuple(sorted(element.named(start).items())), tuple(sorted(element.named(end).items())), tuple(nets))
+             for start, end, nets in result.gate_hazards}
+    low = (("A", 1), ("B", 1), ("C", 0))
+    high = (("A", 1), ("B", 1), ("C", 1))
+    assert moves == {(low, high, (("F", "fn"),)), (high, low, (("F", "fn"),))}
+    assert main([str(CASES / name)]) == 1
+
+
+def test_stage_with_consensus():
+    result = hazards.study(hazards.load(CASES / "gate_consensus_full.toml"))
+    assert result.passed and not result.gate_hazards
+
+
+def test_tff_next_state_feedback_races():
+    # n1 for !y1 in y2's gate passes the equations and fails at gate level
+    result = hazards.study(hazards.load(CASES / "tff_next_state.toml"))
+    assert not any(result.hazards.values())
+    assert [(start, end) for start, end, _ in result.gate_hazards] == [("1001", "0001"), ("1010", "0010")]
+    assert all(dict(nets)["y2"] == "m2" for _, _, nets in result.gate_hazards)
+    assert not result.passed
+
+
+def test_stage_function_differs():
+    result = hazards.study(hazards.load(CASES / "stage_function.toml"))
+    assert result.structure == ("01", "F", 0)
+    assert not result.passed
+
+
+@pytest.mark.parametrize("name, problem", [
+    ("stage_not_cmos.toml", "is not one static CMOS stage"),
+    ("stage_loop.toml",     "loop p -> q -> p is not cut by a graph signal"),
+    ("stage_undriven.toml", "no stage drives the graph signal F"),
+    ("stage_twice.toml",    "net n is driven by two stages"),
+    ("graph_disabled.toml", "Y is excited in state 100 but not in 110, after X moves"),
+    ("graph_burst_single.toml", "successor 110 of state 000 changes 2 signals"),
+    ("graph_free_output.toml", "graph.free lists Z, which is not an input"),
+])
+def test_structure_errors(name, problem):
+    with pytest.raises(hazards.SpecError, match=problem.replace("(", r"\(")):
+        hazards.load(CASES / name)
+    assert main([str(CASES / name)]) == 2
+
+
+# ----------------------------------------------------------------------------
+# Schematics
+# ----------------------------------------------------------------------------
+
+def test_schematic_missing(capsys):
+    with pytest.raises(hazards.SpecError, match="absent_merge.spice: schematic not found"):
+        hazards.study(hazards.load(CASES / "schematic_missing.toml"), root=ROOT)
+    assert main([str(CASES / "schematic_missing.toml")]) == 2
+
+
+def test_schematic_differs():
+    result = hazards.study(hazards.load(CASES / "schematic_differs.toml"), root=ROOT)
+    (entry, problems), = result.schematics
+    assert problems == ["stage Z (Z) reads A nor_out, not A B nor_out"]
+    assert not result.passed
+
+
+def test_schematic_stage_fights():
+    with pytest.raises(hazards.SpecError, match="stage Z fights at A=1 B=0 nor_out=0"):
+        hazards.study(hazards.load(CASES / "schematic_fights.toml"), root=ROOT)
+
+
+def test_schematic_pass_gate():
+    with pytest.raises(hazards.SpecError, match="not a static CMOS stage"):
+        hazards.study(hazards.load(CASES / "schematic_passgate.toml"), root=ROOT)
+
+
+def test_schematic_stage_functions():
+    stages = schematic.stages(CELLS / "gals12t__merge_1" / "gals12t__merge_1.spice")
+    assert sorted(stages) == ["Z", "nor_out"]
+    inputs, function = stages["Z"]
+    assert inputs == ["A", "B", "nor_out"]
+    assert function[(1, 1, 0)] == 0 and function[(1, 0, 0)] == 1 and function[(0, 0, 1)] == 0
+
+
+# ----------------------------------------------------------------------------
+# Essential hazards
+# ----------------------------------------------------------------------------
+
+def test_toggle_is_flagged_under_unbounded_delays():
+    result = hazards.study(hazards.load(spec("gals12t__tff_1")), root=ROOT)
+    for level in ("equations", "gates"):
+        flagged = {(case.start, case.end): case.unknown(["y1", "y2"]) for case in result.ternary[level]
+                   if case.unknown(["y1", "y2"])}
+        # every change of T leaves both state variables unknown, and CLR none
+        assert flagged == {("0000", "1000"): ["y1", "y2"], ("1001", "0001"): ["y1", "y2"],
+                           ("0011", "1011"): ["y1", "y2"], ("1010", "0010"): ["y1", "y2"]}
+    assert sorted(start for start, *_ in result.flow) == ["0000", "0011", "1001", "1010"]
+    first = next(entry for entry in result.flow if entry[0] == "0000")
+    assert first == ("0000", "T", "1001", "1010")
+    assert result.passed
+
+
+def test_essential_hazard_needs_its_assumption():
+    result = hazards.study(hazards.load(CASES / "essential_missing.toml"))
+    assert result.combinational and result.essential and not result.passed
+    assert main([str(CASES / "essential_missing.toml")]) == 1
+
+
+def test_assumption_without_hazard_is_stale(capsys):
+    result = hazards.study(hazards.load(CASES / "essential_stale.toml"))
+    assert result.combinational and not result.essential and not result.passed
+    assert main([str(CASES / "essential_stale.toml")]) == 1
+    assert "none found, but the specification states an assumption" in capsys.readouterr().out
+
+
+def test_rendezvous_has_no_essential_hazard():
+    result = hazards.study(hazards.load(spec("gals12t__rendezvous_1")), root=ROOT)
+    assert not result.essential and not result.flow
+
+
+@pytest.mark.parametrize("kind, levels, expected", [
+    ("and", [1, "X"], "X"), ("and", ["X", 0], 0), ("and", [0, "X"], 0),
+    ("or", [0, "X"], "X"), ("or", ["X", 1], 1), ("or", [1, "X"], 1),
+])
+def test_ternary_logic(kind, levels, expected):
+    node = (kind, [("var", "a"), ("var", "b")])
+    assert essential.ternary(node, {"a": levels[0], "b": levels[1]}) == expected
+
+
+def test_graph_without_stable_end(capsys):
+    with pytest.raises(hazards.SpecError, match="settles in 0 stable states, not one"):
+        hazards.study(hazards.load(CASES / "graph_oscillates.toml"))
+    assert main([str(CASES / "graph_oscillates.toml")]) == 2
+
+
+def test_ternary_pass_limit():
+    chain = [("c", ("not", ("var", "b"))), ("b", ("not", ("var", "a")))]
+    values = {"a": 1, "b": 1, "c": 1}
+    with pytest.raises(essential.Unsettled, match="did not settle in 1 passes"):
+        essential.iterate(chain, dict(values), False, 1)
+    assert essential.iterate(chain, dict(values), False, 3) == {"a": 1, "b": 0, "c": 1}
+
+
+# ----------------------------------------------------------------------------
+# Stage size
+# ----------------------------------------------------------------------------
+
+def wide_nor(count):
+    names = [f"I{index}" for index in range(count)]
+    return names, f"F = !({' | '.join(names)})"
+
+
+@pytest.mark.parametrize("count, accepted", [(12, True), (13, False)])
+def test_stage_input_limit(count, accepted):
+    names, stage = wide_nor(count)
+    data = {"element": {"name": "nor", "inputs": names, "outputs": ["F"],
+                        "environment": "single-input change"},
+            "equations": {"report": [f"F = !({' | '.join(names)})"]},
+            "gates": {"stages": [stage]}}
+    if accepted:
+        assert spec_module.build(data, "nor", ()).gates.stages["F"][0] == stage
+    else:
+        with pytest.raises(hazards.SpecError, match="reads 13 nets, over 12"):
+            spec_module.build(data, "nor", ())
+
+
+@pytest.mark.parametrize("count, accepted", [(12, True), (13, False)])
+def test_schematic_stage_input_limit(tmp_path, count, accepted):
+    names, _ = wide_nor(count)
+    lines = [f".subckt wide {' '.join(names)} F VGND VNB VPB VPWR"]
+    for index, name in enumerate(names):
+        lines.append(f"XN{index} F {name} VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15")
+        upper = "VPWR" if index == 0 else f"s{index}"
+        lower = "F" if index == count - 1 else f"s{index + 1}"
+        lines.append(f"XP{index} {lower} {name} {upper} VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15")
+    path = tmp_path / "wide.spice"
+    path.write_text("* wide: NOR of many inputs\n" + "\n".join(lines) + "\n.ends\n")
+    if accepted:
+        inputs, function = schematic.stages(path)["F"]
+        assert len(inputs) == 12 and function[(0,) * 12] == 1 and sum(function.values()) == 1
+    else:
+        with pytest.raises(hazards.SpecError, match="stage F has 13 inputs, over 12"):
+            schematic.stages(path)

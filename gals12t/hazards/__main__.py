@@ -5,6 +5,7 @@
 import argparse
 import sys
 
+from .essential import Unsettled
 from .prove import KINDS, RLIMIT, Undecided, level, study
 from .spec import PYTHON, SpecError, evaluate, load, show
 
@@ -61,13 +62,64 @@ def lines(result):
             for start, end in found[1:]:
                 yield f"{'':41}{witness(element, start, end)}"
     yield ""
+
+    # gate level
+    gates = element.gates
+    if gates is None:
+        yield "gate level: no stage list"
+    else:
+        yield (f"gate level: {len(gates.stages)} stages, cut at {' '.join(gates.cut)}, "
+               f"outputs {' '.join(gates.leaves) or 'none'}")
+        yield f"{'check':10} {'cases':12} {'verdict':8} witness"
+        states = f"{len(element.table[element.targets[0]])} states"
+        if result.structure:
+            point, target, bit = result.structure
+            yield (f"{'function':10} {states:12} {'fail':8} {show_point(element.named(point))}: "
+                   f"stage {target} gives {bit}, graph {element.table[target][point]}")
+        else:
+            yield f"{'function':10} {states:12} pass"
+            cases = f"{len(element.transitions)} moves"
+            verdict = "fail" if result.gate_hazards else "pass"
+            yield f"{'hazard':10} {cases:12} {verdict}"
+            for start, end, nets in result.gate_hazards:
+                where = ", ".join(f"{net} from {origin}" for net, origin in nets)
+                yield f"{'':32}{witness(element, start, end)}: {where}"
+            for start, end, nets in result.masked:
+                yield f"{'masked':10} {'':12} {'note':8} {witness(element, start, end)}: {' '.join(nets)}"
+        for entry, problems in result.schematics:
+            yield f"{'schematic':10} {entry.path}: {'fail' if problems else 'pass'}"
+            for problem in problems:
+                yield f"{'':11}{problem}"
+    yield ""
+
+    # essential hazards
+    yield f"{'ternary':10} {'level':10} {'changes':8} unknown after algorithm B"
+    for level_name, cases in result.ternary.items():
+        flagged = [case for case in cases if case.unknown(element.targets)]
+        yield f"{'':10} {level_name:10} {len(cases):<8} {len(flagged)}"
+        for case in flagged:
+            yield (f"{'':30}{witness(element, case.start, case.end)}: "
+                   f"{' '.join(case.unknown(element.targets))} = X")
+    for start, name, once, thrice in result.flow:
+        yield (f"{'flow':10} {show_point(element.named(start))}: one change of {name} ends in "
+               f"{show_point(element.named(once))}, three in {show_point(element.named(thrice))}")
+    if result.essential:
+        state = "stated" if element.assumption else "missing"
+        yield f"essential hazard: flagged, bounded-delay assumption {state}"
+        for line in element.assumption.splitlines():
+            yield f"  {line}"
+    elif element.assumption:
+        yield "essential hazard: none found, but the specification states an assumption"
+    else:
+        yield "essential hazard: none"
+    yield ""
     yield f"result: {'pass' if result.passed else 'fail'}"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m gals12t.hazards",
                                      description="Derive next-state equations and prove them hazard-free.")
-    parser.add_argument("spec", help="hazard specification (TOML)")
+    parser.add_argument("specs", nargs="+", metavar="spec", help="hazard specification (TOML)")
     parser.add_argument("--cover", action="append", default=[], metavar="EQUATION",
                         help="check this sum of products instead of the derived one (once per target)")
     parser.add_argument("--rlimit", type=int, default=RLIMIT,
@@ -75,17 +127,22 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     if arguments.rlimit < 1:
         parser.error("--rlimit must be at least 1, because z3 reads 0 as no limit")
-    try:
-        result = study(load(arguments.spec, arguments.cover), arguments.rlimit)
-    except SpecError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    except Undecided as error:
-        print(f"error: {arguments.spec}: {error}", file=sys.stderr)
-        return 2
-    for line in lines(result):
-        print(line)
-    return 0 if result.passed else 1
+    status = 0
+    for index, path in enumerate(arguments.specs):
+        if index:
+            print()
+        try:
+            result = study(load(path, arguments.cover), arguments.rlimit)
+        except SpecError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 2
+        except (Undecided, Unsettled) as error:
+            print(f"error: {path}: {error}", file=sys.stderr)
+            return 2
+        for line in lines(result):
+            print(line)
+        status = status or (0 if result.passed else 1)
+    return status
 
 
 if __name__ == "__main__":

@@ -6,6 +6,7 @@ import dataclasses
 
 import z3
 
+from . import essential, gates, schematic
 from .derive import derive
 from .spec import Z3, evaluate
 
@@ -74,11 +75,12 @@ def code(model, point):
 # Queries
 # ----------------------------------------------------------------------------
 
-def mismatch(element, left, right, rlimit, what):
+def mismatch(element, left, right, rlimit, what, where=None):
     """A reachable point where two functions differ, or None."""
     point = vector("p", element.variables)
     reachable = z3.Or([at(point, code) for code in element.table[element.targets[0]]])
-    model = solve([reachable, left(point) != right(point)], rlimit, what)
+    limit = [evaluate(where[1], point, Z3)] if where else []
+    model = solve([reachable, *limit, left(point) != right(point)], rlimit, what)
     return None if model is None else code(model, point)
 
 
@@ -128,14 +130,34 @@ class Study:
     report: dict            # target -> point where derived and report differ
     graph: dict             # target -> point where checked cover and table differ
     hazards: dict           # (target, kind) -> [(start, end)]
+    structure: object = None    # first (point, target, value) where the stages differ
+    gate_hazards: list = dataclasses.field(default_factory=list)
+    masked: list = dataclasses.field(default_factory=list)
+    schematics: list = dataclasses.field(default_factory=list)  # (entry, problems)
+    ternary: dict = dataclasses.field(default_factory=dict)     # level -> [Case]
+    flow: list = dataclasses.field(default_factory=list)
+
+    @property
+    def essential(self):
+        """Input changes that leave a graph signal unknown, at any level."""
+        return sorted({(case.start, case.end) for cases in self.ternary.values() for case in cases
+                       if case.unknown(self.element.targets)} | {(start, "") for start, *_ in self.flow})
+
+    @property
+    def combinational(self):
+        return not any([*self.report.values(), *self.graph.values(), *self.hazards.values(),
+                        self.structure, self.gate_hazards, *(problems for _, problems in self.schematics)])
 
     @property
     def passed(self):
-        return not any([*self.report.values(), *self.graph.values(), *self.hazards.values()])
+        # An essential hazard passes only with its bounded-delay assumption,
+        # and an assumption with nothing flagged is stale.
+        return self.combinational and bool(self.essential) == bool(self.element.assumption)
 
 
-def study(element, rlimit=RLIMIT):
+def study(element, rlimit=RLIMIT, root="."):
     derived = {target: derive(element, target) for target in element.targets}
+    element.derived = derived
     checked = {target: element.cover[target][1] if element.cover else derived[target]
                for target in element.targets}
     result = Study(element, derived, checked, {}, {}, {}, {})
@@ -144,7 +166,7 @@ def study(element, rlimit=RLIMIT):
         result.report[target] = mismatch(
             element, lambda p: value(derived[target], p),
             lambda p: evaluate(element.report[target][1], p, Z3), rlimit,
-            f"the report check of {target}")
+            f"the report check of {target}", element.where)
         result.graph[target] = mismatch(
             element, lambda p: value(checked[target], p),
             lambda p: z3.Or([at(p, point) for point, bit in table.items() if bit]), rlimit,
@@ -157,6 +179,17 @@ def study(element, rlimit=RLIMIT):
             result.counts[target, kind] = sum(
                 1 for x, y in element.transitions
                 if kind_of(checked[target], element.named(x), element.named(y)) == kind)
+
+    # gate level
+    result.ternary["equations"] = essential.unger(element, "equations")
+    result.flow = essential.flow_table(element)
+    if element.gates:
+        result.structure = gates.function_mismatch(element.gates, element)
+        if result.structure is None:
+            result.gate_hazards, result.masked = gates.hazards(element.gates, element)
+            result.ternary["gates"] = essential.unger(element, "gates", element.gates)
+        for entry in element.gates.schematics:
+            result.schematics.append((entry, schematic.compare(element.gates, entry, root)))
     return result
 
 

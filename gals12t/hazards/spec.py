@@ -15,7 +15,7 @@ class SpecError(Exception):
     pass
 
 
-ENVIRONMENTS = ("single-input change",)
+ENVIRONMENTS = ("single-input change", "multiple-input change")
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*|[01]|[!~&*|+^()'=])|(\S))")
 
@@ -62,6 +62,12 @@ class Parser:
         if self.peek():
             self.fail(f"unexpected '{self.peek()}'", self.tokens[self.position][1])
         return target, node
+
+    def expression(self):
+        node = self.binary(0)
+        if self.peek():
+            self.fail(f"unexpected '{self.peek()}'", self.tokens[self.position][1])
+        return node
 
     def binary(self, level):
         kinds = (("or", "|+"), ("xor", "^"), ("and", "&*"))
@@ -167,6 +173,11 @@ class Element:
     stable: list
     report: dict            # target -> (text, node)
     cover: dict             # target -> (text, products), or empty
+    where: tuple = None     # (text, node) that limits the report check
+    concurrent: list = dataclasses.field(default_factory=list)
+    gates: object = None    # gate-level structure, or None
+    graph_states: dict = dataclasses.field(default_factory=dict)
+    assumption: str = ""    # bounded-delay assumption for essential hazards
 
     def named(self, point):
         return {name: int(bit) for name, bit in zip(self.variables, point)}
@@ -193,9 +204,12 @@ def names_of(data, dotted):
     return names
 
 
-def read_graph(data, signals, inputs):
+def read_graph(data, signals, inputs, environment):
     initial = lookup(data, "graph.initial", str)
     states = lookup(data, "graph.states", dict)
+    free = names_of(data, "graph.free") if "free" in data["graph"] else []
+    if set(free) - set(inputs):
+        raise SpecError(f"graph.free lists {min(set(free) - set(inputs))}, which is not an input")
 
     def check_code(code, role):
         if not isinstance(code, str) or len(code) != len(signals) or set(code) - set("01"):
@@ -214,16 +228,30 @@ def read_graph(data, signals, inputs):
             if successor not in states:
                 raise SpecError(f"successor {successor} of state {code} is not a state of the graph")
             changed = [signal for signal, x, y in zip(signals, code, successor) if x != y]
-            if len(changed) != 1:
+            burst = len(changed) > 1 and environment == "multiple-input change" \
+                and all(signal in inputs for signal in changed)
+            if len(changed) != 1 and not burst:
                 raise SpecError(f"successor {successor} of state {code} changes "
                                 f"{len(changed)} signals ({' '.join(changed) or 'none'}), not one")
-            (moved if changed[0] in inputs else excited[code]).add(changed[0])
+            for signal in changed:
+                (moved if signal in inputs else excited[code]).add(signal)
 
         # Inputs may change in stable states only, because the logic must
-        # settle before the environment moves again.
-        if moved and excited[code]:
-            raise SpecError(f"input {min(moved)} changes in state {code} while "
+        # settle before the environment moves again.  Inputs listed as free
+        # may move while an output settles, if no excitation is withdrawn.
+        if moved - set(free) and excited[code]:
+            raise SpecError(f"input {min(moved - set(free))} changes in state {code} while "
                             f"{' '.join(sorted(excited[code]))} is excited")
+
+    # An excited signal stays excited until it moves, or the graph would
+    # hold an output that is withdrawn halfway.
+    for code, successors in states.items():
+        for successor in successors:
+            fired = {signal for signal, x, y in zip(signals, code, successor) if x != y}
+            for signal in excited[code] - fired:
+                if signal not in excited[successor]:
+                    raise SpecError(f"{signal} is excited in state {code} but not in {successor}, "
+                                    f"after {' '.join(sorted(fired))} moves")
 
     # reachability
     check_code(initial, "graph.initial")
@@ -237,7 +265,27 @@ def read_graph(data, signals, inputs):
                 queue.append(successor)
     if len(reached) < len(states):
         raise SpecError(f"state {min(set(states) - reached)} is not reachable from {initial}")
-    return states, excited
+
+    # Two or more excited signals may move at once, so those changes are
+    # logic transitions too.  Their end states exist because no excitation
+    # is withdrawn.
+    concurrent = []
+    for code in states:
+        order = sorted(excited[code], key=signals.index)
+        for size in range(2, len(order) + 1):
+            for group in itertools.combinations(order, size):
+                concurrent.append((code, "".join("10"[int(bit)] if signal in group else bit
+                                                 for signal, bit in zip(signals, code))))
+    return states, excited, concurrent
+
+
+def ordered(data, signals):
+    if "code" not in data.get("element", {}):
+        return signals
+    code = names_of(data, "element.code")
+    if sorted(code) != sorted(signals):
+        raise SpecError(f"element.code must list each of {' '.join(signals)} once")
+    return code
 
 
 def build(data, path, covers):
@@ -256,12 +304,13 @@ def build(data, path, covers):
         raise SpecError("a signal name is used twice")
 
     # sequential element: the state graph gives the next-state table
+    concurrent = []
     if "graph" in data:
-        variables = signals
-        states, excited = read_graph(data, signals, inputs)
+        variables = ordered(data, signals)
+        states, excited, concurrent = read_graph(data, variables, inputs, environment)
         report = read_equations(lookup(data, "equations.report", list), "equations.report",
                                 variables, targets)
-        table = {target: {code: int(code[signals.index(target)]) ^ (target in excited[code])
+        table = {target: {code: int(code[variables.index(target)]) ^ (target in excited[code])
                           for code in states} for target in targets}
         transitions = [(code, successor) for code, successors in states.items()
                        for successor in successors]
@@ -271,6 +320,8 @@ def build(data, path, covers):
     else:
         if targets != outputs:
             raise SpecError("element.state needs a state graph")
+        if environment != "single-input change":
+            raise SpecError("a combinational element without a state graph takes single-input changes only")
         variables = inputs
         report = read_equations(lookup(data, "equations.report", list), "equations.report",
                                 variables, targets)
@@ -283,6 +334,12 @@ def build(data, path, covers):
                        for point in points for i in range(len(inputs))]
         stable = points
 
+    # where the report's equations hold
+    where = None
+    if "where" in data.get("equations", {}):
+        text = lookup(data, "equations.where", str)
+        where = (text, Parser(text, variables).expression())
+
     # cover to check
     if covers:
         cover = read_equations(list(covers), "--cover", variables, targets)
@@ -291,8 +348,23 @@ def build(data, path, covers):
     else:
         cover = {}
     cover = {target: (text, products(node, text)) for target, (text, node) in cover.items()}
-    return Element(path, name, environment, inputs, targets, variables, table, transitions,
-                   stable, report, cover)
+
+    element = Element(path, name, environment, inputs, targets, variables, table,
+                      transitions + concurrent, stable, report, cover, where, concurrent)
+    if "graph" in data:
+        element.graph_states = states
+    else:
+        element.graph_states = {point: [] for point in table[targets[0]]}
+        for start, end in transitions:
+            element.graph_states[start].append(end)
+    if "essential" in data:
+        element.assumption = lookup(data, "essential.assumption", str).strip()
+        if not element.assumption:
+            raise SpecError("essential.assumption is empty")
+    if "gates" in data:
+        from .gates import read_gates
+        element.gates = read_gates(data["gates"], element)
+    return element
 
 
 def load(path, covers=()):

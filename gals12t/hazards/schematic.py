@@ -1,0 +1,120 @@
+# ============================================================================
+# schematic.py: static CMOS stages of a cell schematic
+# ============================================================================
+
+import itertools
+from pathlib import Path
+
+from gals12t import spice
+from gals12t.pcells import LayoutError
+
+from .spec import PYTHON, SpecError, evaluate
+from .gates import LIMIT, variables
+
+RAILS = {"nfet": "VGND", "pfet": "VPWR"}
+
+
+def stages(path):
+    """Output net -> (inputs, function as a dict from input levels to 0 or 1)."""
+    try:
+        schematic = spice.read(path)
+    except LayoutError as error:
+        raise SpecError(str(error)) from None
+    devices = list(schematic.devices.values())
+    gates = {device.gate for device in devices}
+    channel = {net for device in devices for net in device.nets()}
+    ports = set(schematic.ports)
+    outputs = sorted(net for net in channel - set(RAILS.values()) if net in ports or net in gates)
+
+    result = {}
+    for output in outputs:
+        group = component(output, devices, outputs)
+        inputs = sorted({device.gate for device in group})
+        if len(inputs) > LIMIT:
+            raise SpecError(f"{path}: stage {output} has {len(inputs)} inputs, over {LIMIT}")
+        function = {}
+        for levels in itertools.product((0, 1), repeat=len(inputs)):
+            values = dict(zip(inputs, levels))
+            down = conducts(output, "nfet", group, values)
+            up = conducts(output, "pfet", group, values)
+            if down == up:
+                state = "fights" if down else "floats"
+                raise SpecError(f"{path}: stage {output} {state} at "
+                                f"{' '.join(f'{k}={v}' for k, v in values.items())}")
+            function[levels] = int(up)
+        result[output] = (inputs, function)
+    return result
+
+
+def component(output, devices, outputs):
+    """Devices joined to the output through series nets.  A channel that
+    reaches another stage's output is a pass gate, which this reader
+    does not model."""
+    group, nets, queue = [], {output}, [output]
+    while queue:
+        net = queue.pop()
+        for device in devices:
+            if net not in device.nets() or device in group:
+                continue
+            group.append(device)
+            for other in device.nets() - {net}:
+                if other in RAILS.values() or other in nets:
+                    continue
+                if other in outputs:
+                    raise SpecError(f"stage {output} reaches {other} through {device.name}, "
+                                    "which is not a static CMOS stage")
+                nets.add(other)
+                queue.append(other)
+    return group
+
+
+def conducts(output, kind, group, values):
+    rail, seen, queue = RAILS[kind], {output}, [output]
+    on = [device for device in group if device.kind == kind
+          and values[device.gate] == (1 if kind == "nfet" else 0)]
+    while queue:
+        net = queue.pop()
+        for device in on:
+            if net in device.nets():
+                for other in device.nets() - {net}:
+                    if other == rail:
+                        return True
+                    if other not in seen:
+                        seen.add(other)
+                        queue.append(other)
+    return False
+
+
+def compare(gates, entry, root="."):
+    """Differences between the stage list and one schematic, as text."""
+    path = Path(root) / entry.path
+    if not path.is_file():
+        raise SpecError(f"{entry.path}: schematic not found")
+    drawn = stages(path)
+    rename = lambda net: entry.nets.get(net, net)
+    problems = []
+    for net, (text, node) in gates.stages.items():
+        if net in entry.absent:
+            continue
+        inputs = sorted(variables(node))
+        if rename(net) not in drawn:
+            problems.append(f"stage {net} ({rename(net)}) is not in the schematic")
+            continue
+        found, function = drawn[rename(net)]
+        if sorted(found) != sorted(rename(source) for source in inputs):
+            problems.append(f"stage {net} ({rename(net)}) reads {' '.join(found)}, "
+                            f"not {' '.join(rename(source) for source in inputs)}")
+            continue
+        for levels, level in function.items():
+            values = dict(zip(found, levels))
+            expected = int(evaluate(node, {source: values[rename(source)] for source in inputs},
+                                    PYTHON))
+            if level != expected:
+                shown = " ".join(f"{k}={v}" for k, v in values.items())
+                problems.append(f"stage {net} ({rename(net)}) gives {level} at {shown}, "
+                                f"the stage list {expected}")
+                break
+    if not entry.part:
+        extra = sorted(set(drawn) - set(gates.stages))
+        problems += [f"schematic stage {net} is not in the stage list" for net in extra]
+    return problems
