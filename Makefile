@@ -7,6 +7,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 READY   := $(VENV)/installed
 SOURCES := $(wildcard gals12t/*.py cells/*/*.spice cells/*/*.v)
+JOBS    ?= $(shell nproc)
 
 # Time one step and print its duration
 define stage
@@ -15,7 +16,7 @@ define stage
 	exit $$status
 endef
 
-.PHONY: all layouts docs yield test hazards pytest pending signoff lef doc clean
+.PHONY: all layouts docs yield test hazards budget sizing pytest pending signoff lef doc clean
 
 all: layouts docs
 
@@ -46,18 +47,29 @@ yield: layouts
 lef: layouts
 	cp build/lef/gals12t.lef lef/gals12t.lef
 
-doc: docs
+doc: docs sizing
 	cp build/doc/rules.rst doc/rules.rst
 	cp build/doc/yield.rst doc/yield.rst
+	cp build/doc/sizing.rst doc/sizing.rst
 
 # ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
 
-test: all hazards pytest pending signoff
+test: all hazards budget sizing pytest pending signoff
 
+# Combinational and essential hazards of every element, then its schematic
 hazards: $(READY)
-	$(call stage,hazards,$(PYTHON) -m gals12t.hazards cells/gals12t__merge_1/gals12t__merge_1.hazard.toml)
+	$(call stage,hazards,$(PYTHON) -m gals12t.hazards $(sort $(wildcard cells/*/*.hazard.toml)))
+
+# Width of every cell from its schematic, 56 sites at most without own taps
+budget: $(READY)
+	$(call stage,budget,$(PYTHON) -m gals12t.budget)
+
+# Logical-effort sizing into the standard load, with its document
+sizing: layouts
+	$(call stage,sizing,signoff extract signoff/gals12t.toml gals12t__inv_1 sky130_fd_sc_hd__inv_2 \
+		&& $(PYTHON) -m gals12t.sizing --jobs $(JOBS) --out build/sizing --doc build/doc/sizing.rst)
 
 pytest: $(READY)
 	$(call stage,pytest,$(PYTHON) -m pytest tests -q)
@@ -66,8 +78,8 @@ pending:
 	@echo "---- signoff/pending"
 	@grep -v '^#' signoff/pending | sed '/^$$/d'
 
-signoff: all
+signoff: all sizing
 	$(call stage,signoff,signoff run signoff/gals12t.toml)
 
 clean:
-	rm -rf build/gds build/lef build/doc build/yield build/signoff
+	rm -rf build/gds build/lef build/doc build/yield build/sizing build/signoff

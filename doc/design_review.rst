@@ -31,9 +31,17 @@ R3    high      Every Rendezvous keeps its power-up state   rendezvous_1 has CLR
 R4    high      The stage-1 register clock leads its data   A matched delay before stage 1's Rendezvous   Open: review:R4.
                 (86 to 157 ps at the slow corners with kit  and the spec row bundle_margin at every
                 cells), so stage 1 loads the previous bit.  corner.
-R5    high      A toggle's flow table has an essential      Combinational hazards are proved; essential   Open: review:R5.
-                hazard, so Unger's test cannot pass for     hazards are reported apart, with a bounded-
-                tff_1 under unbounded delays.               delay assumption measured by toggle_margin.
+R5    high      A toggle's flow table has an essential      Combinational hazards are proved; essential   make hazards: Unger's ternary test leaves y1
+                hazard, so Unger's test cannot pass for     hazards are reported apart, with a bounded-   and y2 at X after every change of T, on the
+                tff_1 under unbounded delays.               delay assumption measured by toggle_margin.   equations and on the stages of tff_1 (and so
+                                                                                                          of the Transfer element's two flip-flops),
+                                                                                                          and the flow-table test flags one change
+                                                                                                          against three. The assumption is stated in
+                                                                                                          doc/hazards.rst, section 5.4, and a flagged
+                                                                                                          element without one fails
+                                                                                                          (tests/test_hazards.py). The margin bench
+                                                                                                          stands open under
+                                                                                                          gals12t:spec:toggle_margin.
 R6    medium    0.29 of contacted diffusion leaves 0.04 of  Contacted ends run 0.32 past the gate and     The fet PCell refuses a contacted finger of
                 licon enclosure, under the project's 0.06.  contacted fingers are at least 0.65 wide.     0.645 and draws 0.65 with the project's
                                                                                                           enclosures (tests/test_pcells.py). The yield
@@ -53,9 +61,18 @@ R9    medium    A one-site tap or fill joins its li1 rail   gals12t__tap_2 is tw
                 to met1 through one mcon.                   cells carry met1 rails only.                  tap_2 (two rail mcons a rail) or fill_1 (no
                                                                                                           li1 rail, no cut) (make yield,
                                                                                                           doc/yield.rst).
-R10   high      transfer_1 (53 to 62 sites) may exceed      Every row cell at most 56 sites, budgeted     The first budget is in doc/template.rst, where
-                the tap distance of one row.                before drawing; a tap column inside any       transfer_1 is estimated at 94 sites. Open
-                                                            cell that cannot meet it.                     until the sized budget: review:R10.
+R10   high      transfer_1 (53 to 62 sites) may exceed      Every row cell at most 56 sites, budgeted     python -m gals12t.budget (make budget) gives
+                the tap distance of one row.                before drawing; a tap column inside any       the width of every cell from its sized
+                                                            cell that cannot meet it.                     schematic (doc/template.rst, section 5). Every
+                                                                                                          row cell is within 56 sites (tff_1 35,
+                                                                                                          dff2_1 42) except transfer_1, which is 109
+                                                                                                          sites with tap columns at both ends and one
+                                                                                                          in the middle, centres at most 28 um apart
+                                                                                                          and every diffusion within 13.02 um of a tap.
+                                                                                                          The command fails on any other cell over 56
+                                                                                                          sites, and tests/test_budget.py holds the
+                                                                                                          document to its output. Drawing and routing
+                                                                                                          transfer_1 stand under review:T1.
 R11   medium    Characterisation takes about 48             Batched ngspice runs, bracketed bisection,    Open: review:R11.
                 core-minutes at four corners.               a 25-minute stage.
 R12   medium    At 1.6 V the hvt PMOS is slower cold than   ss_n40C_1v60 is a fourth locked corner.       signoff logic ran inv_1 and merge_1 at all
@@ -125,21 +142,25 @@ S5 rests on reading the plan alone. S4 was shown by the geometry test named.
 ===============
 
 The third review worked cases through the plan after the second review's
-changes. Every part it concerns is still to be built, so each finding is
-open under its own row of ``signoff/pending``.
+changes. Each finding stays open under its own row of ``signoff/pending``
+until the part that covers it is built and run.
 
 ====  ========  ==========================================  ============================================  ===============================================
 Id    Severity  Failing case                                Fix                                           Test or run, or pending row
 ====  ========  ==========================================  ============================================  ===============================================
-T1    high      transfer_1 needs about 94 sites, and a      transfer_1 carries tap columns at both ends,  Open: review:T1 and check:latchup.
-                row cell wider than the gap between         placed FIRM before tapcell; the project's
-                tapcell's taps fails detailed placement.    latch-up distance check on the routed block.
+T1    high      transfer_1 needs about 94 sites, and a      transfer_1 carries tap columns at both ends,  Tap columns planned in doc/template.rst,
+                row cell wider than the gap between         placed FIRM before tapcell; the project's     section 5.3 (109 sites, three columns). Open
+                tapcell's taps fails detailed placement.    latch-up distance check on the routed block.  until drawn and routed: review:T1 and
+                                                                                                          check:latchup.
 T2    medium    Per-producer acknowledges flip together,    The producers take turns by a turn token,     Open: review:T2.
                 so two free-running producers cancel in     and the testbench asserts that the requests
                 the Merge element.                          never change within two merge_1 delays.
-T3    medium    DONE ends shortly after the re-arm, so a    The hold-back remembers the DONE edge in a    Open: review:T3.
-                hold-back that gates DONE clips             state variable cleared by CLR and covered
-                COMPLETE's clock.                           by the hazard study.
+T3    medium    DONE ends shortly after the re-arm, so a    DONE is never gated. It toggles the upper T   make hazards proves the COMPLETE gate with
+                hold-back that gates DONE clips             flip-flop, whose state u_y2 remembers the     the Rendezvous study and both flip-flops
+                COMPLETE's clock.                           edge and is cleared by CLR. COMPLETE is a     with the T flip-flop study on the element's
+                                                            C-element of u_y2 and the re-arm parity       schematic (doc/hazards.rst, section 6). The
+                                                            l_y1, so it moves once both have moved.       re-arm bench with DONE during RUN is still
+                                                                                                          open: review:T3.
 T4    medium    A re-arm bench with INIT = !COMPLETE holds  INIT = COMPLETE xor START through a merge_1,  Open: review:T4.
                 INIT = 1 through CLR, outside the legal     START rising once after CLR's recovery.
                 states.

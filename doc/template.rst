@@ -110,37 +110,147 @@ own, designed before the cell is drawn.
 5. Width budget
 ===============
 
-The budget below gives every cell of the first release its width in sites.
-Drawn cells give their drawn width. For the others, the gate columns are
-estimated from the transistor count (one NMOS and one PMOS per column), at
-about 1.8 sites per column, which is what ``gals12t__merge_1`` needs with one
-diffusion break and one vertical li1 route. The sizing study will replace
-the estimates by widths from the sized schematics.
+Every cell of the first release is budgeted in sites before it is drawn.
+Drawn cells keep their drawn width. The others are estimated from their
+sized schematics (``cells/NAME/NAME.spice``) by ``python -m gals12t.budget``,
+which reads the schematics and the drawn cells' generators and writes
+nothing. The command must be run again whenever a schematic changes, and it
+exits non-zero when a row cell without taps of its own is over 56 sites.
 
-=====================  ===========  =======  ======  ==========================================
-Cell                   Transistors  Columns  Sites   Basis
-=====================  ===========  =======  ======  ==========================================
-gals12t__inv_1         2            1        3       drawn
-gals12t__merge_1       10           5        9       drawn: NOR2 and AOI21
-gals12t__tap_2         0            0        2       drawn
-gals12t__fill_1        0            0        1       drawn
-gals12t__fill_2        0            0        2       drawn
-gals12t__fill_4        0            0        4       drawn
-gals12t__fill_8        0            0        8       drawn
-gals12t__buf_2         6            3        6       estimate: unit inverter and a two-finger inverter
-gals12t__tie_1         2            2        4       estimate: one PMOS and one NMOS, each with its own pad
-gals12t__branch_1      8            4        8       estimate: two buffers of two inverters
-gals12t__rendezvous_1  14           7        13      estimate: majority gate with clear and output inverter
-gals12t__tff_1         36           18       32      estimate: two complex gates of Eq. 1, inverters, clear
-gals12t__dffdet_1      32           16       29      estimate: two latches and an output multiplexer
-gals12t__dff2_1        48           24       43      estimate: two master-slave flip-flops, one clock buffer
-gals12t__transfer_1    100          52       94      estimate: XOR, two T flip-flops, delay line, buffers
-=====================  ===========  =======  ======  ==========================================
+5.1 Column model
+----------------
 
-``gals12t__transfer_1`` is over 56 sites on this estimate, so it needs a tap
-column inside the cell. The column will be designed with the sizing study,
-before the cell is drawn. Its delay line of long-channel inverters is counted
-as four columns of 1.0 um gates.
+Devices stand in gate columns at the 0.54 contacted pitch. A device wider
+than the widest finger is split into several fingers. A stage is a group of
+devices joined through diffusion nets other than the supplies. Within a
+stage, an NMOS and a PMOS finger on the same gate net share one column and
+one gate pad, so each gate net takes the larger of its NMOS and PMOS finger
+counts. Fingers on different gate nets (the two clocks of a transmission
+gate, for example) never share a column, because the pad band holds one pad.
+Between the lower and upper li1 tracks there is 1.07 of li1 height, which
+leaves 0.67 inside the 0.20 spacing to each track. That is exactly one pad's
+li1, while two pads need 0.67 + 0.20 + 0.67 = 1.54.
+
+Each network needs as many diffusion strips as its fingers need Euler
+trails, and the network with more strips sets the number of breaks. Every
+net on both NMOS and PMOS diffusion needs a vertical li1 route. The first is
+free (inv_1's Y at the end of its strip, merge_1's nor_out on met1), and
+every other one widens one gate pitch to 0.86 (merge_1's Z). The width is
+twice the end share, plus the column widths, plus 0.52 per break and 0.32
+per route, rounded up to whole sites. The constants are given below.
+
+==============================  ===========  ====================================================================================
+Constant                        Value (um)   Source
+==============================  ===========  ====================================================================================
+Column (gate pitch)             0.54         0.29 pad and 0.25 poly spacing (section 3)
+Column of a long gate           L + 0.31     0.07 licon to gate on each side and a 0.17 licon (0.81 at L = 0.5)
+Cell edge to first gate centre  0.53         0.135 (half the 0.27 diffusion spacing), 0.32 contacted end, 0.075 half gate (inv_1)
+End share                       0.26         0.53 less half a column (0.30 when the cell holds a 0.5 gate)
+Pitch across a break            1.06         0.15 gate, two 0.32 contacted ends and 0.27 diffusion spacing (merge_1)
+Pitch with an li1 route         0.86         0.23 route, 0.20 spacing on each side and a 0.23 pad li1 (merge_1)
+Widest finger                   0.925/1.255  the bands of section 2, NMOS / PMOS
+==============================  ===========  ====================================================================================
+
+On the drawn cells the model gives exactly the diffusion span plus 0.27.
+gals12t__inv_1 is 2 x 0.53 = 1.06 (3 sites) and gals12t__merge_1 is
+2 x 0.53 + 0.86 + 0.54 + 1.06 + 0.54 = 4.06 (9 sites), as drawn
+(``tests/test_budget.py``). The estimate assumes that both networks follow
+one gate order and that a strip may change width at a shared contact. It
+charges every route after the first, although one route can pass through a
+break at no cost, and it does not charge a finger that covers its li1 track
+(over 0.65 NMOS or 0.83 PMOS).
+
+The bands of section 2 hold narrower fingers than the plan's 0.94 and 1.27.
+With the 0.125 implant enclosure (nsd.5a, psd.5a), nsdm at 1.45 allows an
+NMOS finger of 0.925 and psdm at 2.34 a PMOS finger of 1.255. A 1.27 PMOS
+finger would need psdm at 2.325, which is 0.105 from the upper pad licon,
+under the kit's 0.11 (licon.9). The widest fingers are therefore 0.925 and
+1.255 (``template.WIDEST_FINGER``), which the sizing study and this budget
+both use. A finger that covers its li1 track (over 0.65 NMOS or 0.83 PMOS)
+is drawn only where the cell does not use that track.
+
+5.2 Budget
+----------
+
+The table below was printed by ``python -m gals12t.budget`` on the sized
+schematics. Columns and width are the estimate, and sites are the budget.
+The width of ``gals12t__transfer_1`` is that of its floorplan in section 5.3.
+
+=====================  ===========  =======  ==========  =====  =============================
+Cell                   Transistors  Columns  Width (um)  Sites  Basis
+=====================  ===========  =======  ==========  =====  =============================
+gals12t__inv_1         2            1        1.06        3      drawn, estimate 3
+gals12t__merge_1       10           5        4.06        9      drawn, estimate 9
+gals12t__tap_2         0            0                    2      drawn
+gals12t__fill_1        0            0                    1      drawn
+gals12t__fill_2        0            0                    2      drawn
+gals12t__fill_4        0            0                    4      drawn
+gals12t__fill_8        0            0                    8      drawn
+gals12t__buf_2         10           5        3.54        8      estimate, 0 breaks, 1 route
+gals12t__tie_1         2            2        1.60        4      estimate, 0 breaks, 0 routes
+gals12t__branch_1      12           6        4.72        11     estimate, 0 breaks, 3 routes
+gals12t__rendezvous_1  16           9        5.70        13     estimate, 0 breaks, 1 route
+gals12t__tff_1         39           20       15.96       35     estimate, 4 breaks, 8 routes
+gals12t__dffdet_1      36           18       13.00       29     estimate, 1 break, 7 routes
+gals12t__dff2_1        52           26       19.12       42     estimate, 2 breaks, 11 routes
+gals12t__transfer_1    114          59       50.14       109    floorplan, 3 tap columns
+=====================  ===========  =======  ==========  =====  =============================
+
+Every row cell is within 56 sites except ``gals12t__transfer_1``, which
+carries tap columns of its own.
+
+5.3 Transfer element floorplan
+------------------------------
+
+``gals12t__transfer_1`` is drawn as five blocks in a row with a tap column
+at each end and one between the delay line and the upper T flip-flop. Both
+flip-flop blocks are the placement of ``gals12t__tff_1`` without its Q
+inverter, which the generator reuses. In the lower block the T inverter's
+place holds the RUN buffer's first inverter (runb), and in the upper block
+it holds u_tb. The two inverters of the element's CLR buffer take the CLR
+inverter places of the two blocks (clrb in the lower, clear in the upper), so
+the buffer needs no block of its own. The other blocks are estimated from
+their own stages. The floorplan below was printed by
+``python -m gals12t.budget``.
+
+=================  ===========  =========  =========  =======  =====
+Part               From (site)  To (site)  From (um)  To (um)  Sites
+=================  ===========  =========  =========  =======  =====
+tap column         0            2          0.00       0.92     2
+RUN gate           2            14         0.92       6.44     12
+lower T flip-flop  14           46         6.44       21.16    32
+delay line         46           58         21.16      26.68    12
+tap column         58           60         26.68      27.60    2
+upper T flip-flop  60           92         27.60      42.32    32
+COMPLETE gate      92           107        42.32      49.22    15
+tap column         107          109        49.22      50.14    2
+=================  ===========  =========  =========  =======  =====
+
+The cell is 109 sites (50.14 um) wide. Each tap column carries exactly the
+layers of ``gals12t__tap_2``: a P+ tap in the NMOS band and an N+ tap in the
+PMOS band, each 0.65 by 0.65 with its own implant island, two licons, and
+li1 to its rail with two mcons. The blocks' nsdm, psdm and npc therefore
+stop at the column's sides, while the implant strips at the rails run on
+through it.
+
+The command places the middle column where the farthest diffusion is
+nearest to a tap, under two limits: every diffusion within 14 um of a tap,
+measured to the nearest edge of a tap diffusion (0.135 inside its column),
+and neighbouring column centres at most 28 um apart. The left run holds 56
+sites of blocks, so its column centres are 26.68 um apart and its farthest
+diffusion is 13.02 um from a tap. The right run holds 47 sites. A run of 59
+sites would still keep every diffusion within 14 um (13.71 um), but its
+column centres would be 28.06 um apart, so 58 sites is the longest run. The
+end columns also serve diffusion up to 13.86 um beyond the cell's edges.
+Three nets cross the middle column (clear, clrb and l_y1). The column has li1
+only between each tap and its rail, so they pass on the li1 tracks or on
+met1.
+
+In the block flow, the transfer_1 instances are placed with status FIRM
+before tapcell runs. Tapcell then leaves out the row taps that the cell
+covers, and the detailed placer never has to fit the cell between two row
+taps. The project's latch-up check on the routed block measures the final
+distances.
 
 6. LEF
 ======
