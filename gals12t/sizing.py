@@ -187,7 +187,7 @@ def node(arc, net, ports):
 # Stages of a schematic
 # ----------------------------------------------------------------------------
 
-RAILS = {"nfet": "VGND", "pfet": "VPWR"}
+RAILS = spice.RAILS
 
 
 @dataclasses.dataclass
@@ -218,29 +218,14 @@ def gate_width(device):
 
 
 def channel_group(sheet, output):
-    outputs = stage_outputs(sheet)
-    group, nets, queue = [], {output}, [output]
-    while queue:
-        net = queue.pop()
-        for device in sheet.devices.values():
-            if net not in device.nets() or device in group:
-                continue
-            group.append(device)
-            for other in device.nets() - {net}:
-                if other in RAILS.values() or other in nets:
-                    continue
-                if other in outputs:
-                    raise SizingError(f"{sheet.name}: stage {output} reaches {other} through "
-                                      f"{device.name}, a pass gate, which the study does not model")
-                nets.add(other)
-                queue.append(other)
-    return group
+    try:
+        return spice.channel_group(sheet, output)
+    except LayoutError as error:
+        raise SizingError(str(error)) from None
 
 
 def stage_outputs(sheet):
-    gates = {device.gate for device in sheet.devices.values()}
-    channel = {net for device in sheet.devices.values() for net in device.nets()}
-    return {net for net in channel - set(RAILS.values()) if net in gates or net in sheet.ports}
+    return spice.stage_outputs(sheet)
 
 
 def worst_path(devices, output, kind, through=None):
@@ -926,7 +911,7 @@ def failures(result, cells):
             continue
         for kind, gate, drawn, chosen in entry["widths"]:
             if not same_size(drawn, chosen):
-                found.append(f"{entry['cell']}: {entry['output']} {kind} on {gate} drawn "
+                found.append(f"{entry['cell']}: {entry['output']} {kind} on {gate} schematic "
                              f"{drawn[0]} x {drawn[1] / 1000:g} um, study {chosen[0]} x {chosen[1] / 1000:g} um")
     return found
 
@@ -1143,7 +1128,7 @@ def document(result, cells, missing):
     lines += heading("3. Logical effort of the gates")
     lines += prose(
         "The logical effort g of each gate input and the parasitic delay p of each stage come",
-        "from the drawn widths by the usual ratio formula, for each output edge apart.",
+        "from the schematic widths by the usual ratio formula, for each output edge apart.",
         "A stage's drive on an edge is the conductance of its weakest series path to the rail",
         "through the switching input, with the fingers of one gate joined, relative to the unit",
         "inverter's NMOS (0.65 um) or PMOS (1.00 um).",
@@ -1176,7 +1161,7 @@ def document(result, cells, missing):
                          fingers_text(drawn), fingers_text(chosen)))
     lines += table(rows)
     lines += prose(
-        "The scale of each output stage against the drawn one, and the mean predicted delay",
+        "The scale of each output stage against the schematic's, and the mean predicted delay",
         "of its arcs at the study's size, are given below.",
         "The last column gives the change of that mean delay when the stage that drives the",
         "output stage is doubled, where that driver is an inner stage whose input the study follows",
@@ -1330,7 +1315,7 @@ def summary(result):
         entry = result["check"][edge]
         yield f"check {edge:4} predicted {three(entry['predicted'] * pico)} ps, measured {three(entry['measured'] * pico)} ps"
     for entry in result["outputs"]:
-        yield (f"{entry['cell']:22} {entry['output']:8} drawn {widths_text(entry['widths'], 0)}; "
+        yield (f"{entry['cell']:22} {entry['output']:8} schematic {widths_text(entry['widths'], 0)}; "
                f"study {widths_text(entry['widths'], 1)}")
     for entry in result["arcs"]:
         yield (f"{entry['arc'].name:18} predicted {three(entry['predicted'] * pico):>6} ps, "

@@ -9,6 +9,7 @@ from pathlib import Path
 from gals12t.pcells import DEVICES, LayoutError
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+RAILS = {"nfet": "VGND", "pfet": "VPWR"}
 MODELS = {model: kind for kind, model in DEVICES.items()}
 
 
@@ -103,3 +104,38 @@ def read(path):
         if device.body != body:
             raise LayoutError(f"{path}: {device.name} body on {device.body}, expected {body}")
     return Schematic(name, ports, devices)
+
+
+# ----------------------------------------------------------------------------
+# Static CMOS stages
+# ----------------------------------------------------------------------------
+
+def stage_outputs(schematic):
+    """Channel nets other than the rails that drive a gate or a port."""
+    devices = schematic.devices.values()
+    gates = {device.gate for device in devices}
+    channel = {net for device in devices for net in device.nets()}
+    return {net for net in channel - set(RAILS.values()) if net in gates or net in schematic.ports}
+
+
+def channel_group(schematic, output, outputs=None):
+    """Devices joined to the output through series nets.  A channel that
+    reaches another stage's output is a pass gate, which no reader of the
+    project models."""
+    outputs = stage_outputs(schematic) if outputs is None else outputs
+    group, nets, queue = [], {output}, [output]
+    while queue:
+        net = queue.pop()
+        for device in schematic.devices.values():
+            if net not in device.nets() or device in group:
+                continue
+            group.append(device)
+            for other in device.nets() - {net}:
+                if other in RAILS.values() or other in nets:
+                    continue
+                if other in outputs:
+                    raise LayoutError(f"{schematic.name}: stage {output} reaches {other} through "
+                                      f"{device.name}, a pass gate, which is not a static CMOS stage")
+                nets.add(other)
+                queue.append(other)
+    return group

@@ -149,17 +149,18 @@ def read_schematic(entry, stages, element):
 # Evaluation
 # ----------------------------------------------------------------------------
 
-def settle(gates, values):
-    """Every stage at the values of the inputs and cut nets.  The graph
-    signals keep their present values and their drivers go to next."""
+def walk(gates, values, stage_value):
+    """Every stage in order from the inputs and cut nets.  The graph signals
+    keep their present values and their drivers go to the second result."""
     values, following = dict(values), {}
     for net in gates.order:
-        level = int(evaluate(gates.stages[net][1], values, PYTHON))
-        if net in gates.cut:
-            following[net] = level
-        else:
-            values[net] = level
+        result = stage_value(net, gates.stages[net][1], values)
+        (following if net in gates.cut else values)[net] = result
     return values, following
+
+
+def settle(gates, values):
+    return walk(gates, values, lambda net, node, known: int(evaluate(node, known, PYTHON)))
 
 
 def function_mismatch(gates, element):
@@ -235,21 +236,18 @@ def transition(gates, element, start, end):
     first, second = element.named(start), element.named(end)
     status = {net: Signal(first[net], second[net], "stable" if first[net] == second[net] else "clean")
               for net in element.variables}
-    following = {}
-    for net in gates.order:
-        node = gates.stages[net][1]
-        signal = stage_signal(node, sorted(variables(node)), status)
+
+    def classify(net, node, known):
+        signal = stage_signal(node, sorted(variables(node)), known)
         if signal.origin == "input":
-            signal.origin = next(source for source in sorted(variables(node))
-                                 if status[source].kind == "hazard")
-            signal.origin = status[signal.origin].origin
+            source = next(source for source in sorted(variables(node))
+                          if known[source].kind == "hazard")
+            signal.origin = known[source].origin
         elif signal.origin == "stage":
             signal.origin = net
-        if net in gates.cut:
-            following[net] = signal
-        else:
-            status[net] = signal
-    return status, following
+        return signal
+
+    return walk(gates, status, classify)
 
 
 def hazards(gates, element):

@@ -11,7 +11,7 @@ from gals12t.pcells import LayoutError
 from .spec import PYTHON, SpecError, evaluate
 from .gates import LIMIT, variables
 
-RAILS = {"nfet": "VGND", "pfet": "VPWR"}
+RAILS = spice.RAILS
 
 
 def stages(path):
@@ -20,15 +20,13 @@ def stages(path):
         schematic = spice.read(path)
     except LayoutError as error:
         raise SpecError(str(error)) from None
-    devices = list(schematic.devices.values())
-    gates = {device.gate for device in devices}
-    channel = {net for device in devices for net in device.nets()}
-    ports = set(schematic.ports)
-    outputs = sorted(net for net in channel - set(RAILS.values()) if net in ports or net in gates)
-
+    outputs = sorted(spice.stage_outputs(schematic))
     result = {}
     for output in outputs:
-        group = component(output, devices, outputs)
+        try:
+            group = spice.channel_group(schematic, output, set(outputs))
+        except LayoutError as error:
+            raise SpecError(str(error)) from None
         inputs = sorted({device.gate for device in group})
         if len(inputs) > LIMIT:
             raise SpecError(f"{path}: stage {output} has {len(inputs)} inputs, over {LIMIT}")
@@ -44,28 +42,6 @@ def stages(path):
             function[levels] = int(up)
         result[output] = (inputs, function)
     return result
-
-
-def component(output, devices, outputs):
-    """Devices joined to the output through series nets.  A channel that
-    reaches another stage's output is a pass gate, which this reader
-    does not model."""
-    group, nets, queue = [], {output}, [output]
-    while queue:
-        net = queue.pop()
-        for device in devices:
-            if net not in device.nets() or device in group:
-                continue
-            group.append(device)
-            for other in device.nets() - {net}:
-                if other in RAILS.values() or other in nets:
-                    continue
-                if other in outputs:
-                    raise SpecError(f"stage {output} reaches {other} through {device.name}, "
-                                    "which is not a static CMOS stage")
-                nets.add(other)
-                queue.append(other)
-    return group
 
 
 def conducts(output, kind, group, values):
