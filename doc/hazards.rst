@@ -367,8 +367,12 @@ element's benches measure.
   the delay line and the DONE path, and INIT is low when CLR falls.
 * The requester changes INIT only after COMPLETE.
 
-No state graph of the whole element is built. The re-arm bench of the
-architecture's section 8.3 passes tokens through the whole element.
+No state graph of the whole element is built. The two-token bench of the
+sizing study (doc/sizing.rst, section 6) runs the element's schematic at every
+corner, with DONE rising during RUN, and checks the order of events: RUN
+after INIT, l_y2 during RUN, the re-arm after RUN falls, u_y2 after DONE and
+COMPLETE after both. The re-arm bench of the architecture's section 8.3, on
+the extracted cell, is not built yet (review:T3 and review:T4).
 
 7. Verdicts
 ===========

@@ -50,7 +50,7 @@ def test_pad_band_holds_one_pad():
 def test_long_channel_column_is_wider():
     assert budget.column_width(150) == 540
     assert budget.column_width(500) == 810
-    # 0.135 + 0.32 + 0.50 + 0.32 + 0.135 by hand
+    # edge 0.135, contacted end 0.32, gate 0.50, contacted end 0.32, edge 0.135
     assert budget.estimate("long", inverter("A", "Y", length=500)).width == 1410
 
 
@@ -113,7 +113,7 @@ def test_two_inverters_share_a_strip_and_three_do_not():
     three = two + inverter("C", "D")
     assert budget.estimate("two", two).breaks == 0
     assert budget.estimate("three", three).breaks == 1
-    # 2 x 0.26 + 3 x 0.54 + 0.52 + 2 x 0.32 by hand
+    # two end shares, three columns, one break and two routes: 2 x 0.26 + 3 x 0.54 + 0.52 + 2 x 0.32
     assert budget.estimate("three", three).width == 3300
 
 

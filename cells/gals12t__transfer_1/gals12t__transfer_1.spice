@@ -4,8 +4,7 @@
 * held back until RUN has fallen and the lower flip-flop can toggle again.
 .subckt gals12t__transfer_1 INIT DONE CLR RUN COMPLETE VGND VNB VPB VPWR
 
-* CLR buffer. The inner net clear differs from the port CLR only in case, and
-* a SPICE reader that folds case joins the two; ngspice does.
+* CLR buffer
 XMNCLRB clrb CLR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMPCLRB clrb CLR VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 XMNCLR clear clrb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
