@@ -224,10 +224,6 @@ def channel_group(sheet, output):
         raise SizingError(str(error)) from None
 
 
-def stage_outputs(sheet):
-    return spice.stage_outputs(sheet)
-
-
 def worst_path(devices, output, kind, through=None):
     """Largest series resistance, in 1/nm, from the output to the rail of one
     device kind, over the paths that hold a device gated by the net through
@@ -299,7 +295,7 @@ def stages(sheet):
     """Every stage of a schematic by its output net, worked out once."""
     key = id(sheet)
     if key not in STAGES or STAGES[key][0] is not sheet:
-        STAGES[key] = (sheet, {output: stage(sheet, output) for output in sorted(stage_outputs(sheet))})
+        STAGES[key] = (sheet, {output: stage(sheet, output) for output in sorted(spice.stage_outputs(sheet))})
     return STAGES[key][1]
 
 
@@ -752,7 +748,7 @@ def behaviour(values, vdd):
 # ----------------------------------------------------------------------------
 
 def schematics(folder):
-    found, missing = {}, []
+    found = {}
     for name in CELLS:
         path = Path(folder) / name / f"{name}.spice"
         if not path.is_file():
@@ -761,7 +757,7 @@ def schematics(folder):
             found[name] = spice.read(path)
         except LayoutError as error:
             raise SizingError(str(error)) from None
-    return found, missing
+    return found
 
 
 def typical_parts(cells):
@@ -853,7 +849,7 @@ def study(values, cells):
     for name, sheet in cells.items():
         for output in sheet.ports[:-4]:
             own = [arc for arc in ARCS if arc.cell == name and arc.output == output]
-            if not own or output not in stage_outputs(sheet):
+            if not own or output not in spice.stage_outputs(sheet):
                 continue
             group = stage(sheet, output)
             factor, mean = optimum(model, sheet, output, own)
@@ -1014,7 +1010,7 @@ def short(cell):
     return cell.replace("gals12t__", "")
 
 
-def document(result, cells, missing):
+def document(result, cells):
     femto, pico, nano = 1e15, 1e12, 1e9
     fitted, load, unit = result["fit"], result["standard_load"], result["unit"]
     typical = f"build/sizing/{TYPICAL.name}"
@@ -1293,9 +1289,6 @@ def document(result, cells, missing):
         "Its HI output reaches VPWR through the PMOS, whose gate is LO, and its LO output reaches",
         "VGND through the NMOS, whose gate is HI.",
         "gals12t__tap_2 and the fill cells hold no transistors and have nothing to size.")
-    if missing:
-        lines += prose("The following cells had no schematic when the study ran and are not sized:",
-                       ", ".join(missing) + ".")
     return "\n".join(lines).rstrip() + "\n"
 
 
@@ -1338,9 +1331,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)
     try:
-        cells, missing = schematics(arguments.cells)
-        for name in missing:
-            print(f"sizing: no schematic of {name}, not sized")
+        cells = schematics(arguments.cells)
         text = netlists(arguments.extracted, cells)
         for name in [TYPICAL.name, *run_groups()]:
             (out / name).mkdir(parents=True, exist_ok=True)
@@ -1360,7 +1351,7 @@ def main(argv=None):
         return 1
     if arguments.doc:
         Path(arguments.doc).parent.mkdir(parents=True, exist_ok=True)
-        Path(arguments.doc).write_text(document(result, cells, missing))
+        Path(arguments.doc).write_text(document(result, cells))
         print(f"written {arguments.doc}")
     return 0
 

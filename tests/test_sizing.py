@@ -233,7 +233,7 @@ def test_same_size_tolerance():
 
 
 def test_arcs_follow_the_schematics():
-    cells, _ = sizing.schematics(ROOT / "cells")
+    cells = sizing.schematics(ROOT / "cells")
     for arc in sizing.ARCS:
         if arc.cell not in cells:
             continue
