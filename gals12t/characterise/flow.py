@@ -1,0 +1,323 @@
+# ============================================================================
+# flow.py: sizing runs, table runs and library figures
+# ============================================================================
+
+import dataclasses
+import time
+from collections import defaultdict
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from gals12t.characterise import model, runs, tables
+from gals12t.characterise.model import CharacteriseError, cases, groups
+from gals12t.characterise.runs import Corner, Run
+
+CORNERS = (
+    Corner("tt_025C_1v80", "tt", 1.80, 25),
+    Corner("ss_100C_1v60", "ss", 1.60, 100),
+    Corner("ss_n40C_1v60", "ss", 1.60, -40),
+    Corner("ff_n40C_1v95", "ff", 1.95, -40),
+)
+PROBE_LOADS = (50e-15, 150e-15)          # F, loads that find the largest load
+PROBE_SETTLE = (5e-9, 0.1e-9 / 1e-15)    # s, and s per F, each step of a probe run
+SETTLE_FACTOR = 3                        # settle time over the slowest response
+SETTLE_FLOOR = 0.3e-9                    # s
+CAPACITANCE_SLEW = 2                     # slew index of the pin capacitance runs
+LOAD_TOLERANCE = 0.05                    # largest-load transition against the limit
+
+
+@dataclasses.dataclass(frozen=True)
+class Event:
+    """One input edge from one stable state, with every output it moves."""
+    pin: str
+    edge: str
+    inputs: tuple
+    state: bool
+    moves: tuple                 # (output, edge)
+
+    def path(self, cell):
+        return cell.path_to(dict(self.inputs), self.state)
+
+
+def events(cell):
+    found, quiet = cases(cell)
+    moved = defaultdict(list)
+    for case in found:
+        moved[(case.pin, case.edge, case.inputs, case.state)].append((case.output, case.out_edge))
+    result = [Event(pin, edge, inputs, state, tuple(moves))
+              for (pin, edge, inputs, state), moves in moved.items()]
+    result += [Event(case.pin, case.edge, case.inputs, case.state, ()) for case in quiet]
+    return result
+
+
+def event_run(cell, event, slew, loads, settle, tag):
+    path = event.path(cell)
+    before = path[-1]
+    after = dict(before, **{event.pin: event.edge == "rise"})
+    state_after = cell.settle(after, event.state) if cell.state else None
+    return Run(cell, path, event.pin, event.edge, slew, dict(loads), settle,
+               moves=dict(event.moves), levels=cell.outputs_at(before, event.state),
+               finals=cell.outputs_at(after, state_after), tag=tag)
+
+
+# ----------------------------------------------------------------------------
+# Probe: the largest load and the settle time of each cell
+# ----------------------------------------------------------------------------
+
+def probe_runs(cells):
+    found = []
+    for cell in cells:
+        for event in events(cell):
+            if not event.moves:
+                continue
+            for load in PROBE_LOADS:
+                settle = PROBE_SETTLE[0] + PROBE_SETTLE[1] * load
+                loads = {output: load for output in cell.outputs}
+                found.append(event_run(cell, event, tables.SLEW_RANGE[1], loads, settle, (event, load)))
+    return found
+
+
+def probe_figures(cells, probe, values):
+    """Largest load of each output, and a settle time line for each cell."""
+    slowest = defaultdict(dict)      # cell -> output -> load -> transition
+    response = defaultdict(dict)     # cell -> load -> delay plus transition
+    for run, measured in zip(probe, values):
+        event, load = run.tag
+        for output, _ in event.moves:
+            key = output.lower()
+            transition, delay = measured[f"s_{key}"], measured[f"d_{key}"]
+            table = slowest[run.cell.name].setdefault(output, {})
+            table[load] = max(table.get(load, 0.0), transition)
+            response[run.cell.name][load] = max(response[run.cell.name].get(load, 0.0), delay + transition)
+    figures = {}
+    for cell in cells:
+        if cell.name not in response:
+            continue
+        largest = {output: tables.largest_load(list(points.items()))
+                   for output, points in slowest[cell.name].items()}
+        (low, low_time), (high, high_time) = sorted(response[cell.name].items())
+        slope = max((high_time - low_time) / (high - low), 0.0)
+        figures[cell.name] = {"largest": largest, "settle": (low_time - slope * low, slope)}
+    return figures
+
+
+def settle_time(line, load):
+    offset, slope = line
+    return SETTLE_FLOOR + SETTLE_FACTOR * max(offset + slope * load, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+
+def table_runs(cell, probe, standard):
+    """Runs of one cell at one corner: every moving event over the grid,
+    every event at the capacitance point, and every stable state held.
+    The capacitance point is the standard load's column."""
+    slews = tables.slews()
+    moving = [event for event in events(cell) if event.moves]
+    if moving and not probe:
+        raise CharacteriseError(f"{cell.name}: no probe figures for a cell with timing arcs")
+    grids = {output: tables.loads(standard, largest) for output, largest in probe["largest"].items()} \
+        if probe else {}
+    column = grids[next(iter(grids))].index(tables.rounded(standard)) if grids else None
+    found = []
+    for event in events(cell):
+        points = ([(i, k) for i in range(tables.POINTS) for k in range(tables.POINTS)] if event.moves
+                  else [(CAPACITANCE_SLEW, column)])
+        for i, k in points:
+            loads = {output: grid[k] for output, grid in grids.items()}
+            settle = settle_time(probe["settle"], max(loads.values()))
+            found.append(event_run(cell, event, slews[i], loads, settle, (event, i, k)))
+    for inputs, state in cell.stable_states():
+        settle = settle_time(probe["settle"], tables.LEAST_LOAD) if probe else 1e-9
+        found.append(Run(cell, cell.path_to(inputs, state),
+                         loads={output: tables.LEAST_LOAD for output in cell.outputs},
+                         settle=settle, hold=runs.LEAKAGE_HOLD, tag=("leakage", inputs, state)))
+    return found, slews, grids, column
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def supply_energy(measured, vdd):
+    """Energy drawn from VPWR and VPB over a run's window."""
+    return -vdd * (measured["e_pwr"] + measured["e_pb"])
+
+
+def leakage_figures(cell, found, vdd, where):
+    leakage = []
+    for run, measured in found:
+        _, inputs, state = run.tag
+        power = -vdd * (measured["i_pwr"] + measured["i_pb"])
+        if power <= 0:
+            raise CharacteriseError(f"{where}: {cell.name} leakage at {model.show(inputs)} is "
+                                    f"{power:.3g} W, not positive")
+        values = dict(inputs)
+        if cell.state:
+            values.update({output: level for output, level in cell.outputs_at(inputs, state).items()})
+        leakage.append((values, power))
+    return leakage
+
+
+def figures(cell, corner, found, slews, grids, column, where):
+    """Liberty figures of one cell from its table runs."""
+    vdd = corner.vdd
+    leaks = [(run, measured) for run, measured in found if run.pin is None]
+    leakage = leakage_figures(cell, leaks, vdd, where)
+    power_of = {}
+    for run, measured in leaks:
+        _, inputs, state = run.tag
+        power_of[(model.key(inputs), state)] = -vdd * (measured["i_pwr"] + measured["i_pb"])
+    result = {"leakage": leakage if cell.inputs else [([], power) for _, power in leakage],
+              "cell_leakage": sum(power for _, power in leakage) / max(len(leakage), 1),
+              "slews": slews, "loads": grids, "max_transition": tables.MAX_TRANSITION,
+              "max_capacitance": {output: grid[-1] for output, grid in grids.items()},
+              "capacitance": {}, "timing": {}, "energy": {}}
+    if not cell.inputs:
+        result["leakage"] = []
+        return result
+
+    # per event and grid point
+    measured_at = {}
+    charges = defaultdict(lambda: defaultdict(list))
+    for run, measured in found:
+        if run.pin is None:
+            continue
+        event, i, k = run.tag
+        after = dict(dict(event.inputs), **{event.pin: event.edge == "rise"})
+        state_after = cell.settle(after, event.state) if cell.state else None
+        window = run.stop - run.start
+        energy = supply_energy(measured, vdd) - power_of[(model.key(after), state_after)] * window
+        for output, edge in event.moves:
+            if edge == "rise":
+                energy -= run.loads[output] * vdd * vdd
+        share = energy / len(event.moves) if event.moves else energy
+        for output, edge in event.moves:
+            key = output.lower()
+            measured_at[(event, output, i, k)] = (measured[f"d_{key}"], measured[f"s_{key}"], share)
+        if (i, k) == (CAPACITANCE_SLEW, column):
+            sign = -1 if event.edge == "rise" else 1
+            charge = sign * measured["q_in"]
+            if charge <= 0:
+                raise CharacteriseError(f"{where}: {runs.describe(run)}: input charge {charge:.3g} C "
+                                        f"is not positive")
+            charges[event.pin][event.edge].append(charge / vdd)
+    for pin in cell.inputs:
+        edges = {edge: sum(values) / len(values) for edge, values in charges[pin].items()}
+        if set(edges) != {"rise", "fall"}:
+            raise CharacteriseError(f"{where}: {cell.name} pin {pin} has no capacitance run of each edge")
+        result["capacitance"][pin] = dict(edges, mean=(edges["rise"] + edges["fall"]) / 2)
+
+    # timing groups, each entry from its slowest side state
+    for group in groups(cell):
+        tables_of = {}
+        for edge in group.edges():
+            delays = [[0.0] * tables.POINTS for _ in range(tables.POINTS)]
+            transitions = [[0.0] * tables.POINTS for _ in range(tables.POINTS)]
+            for i in range(tables.POINTS):
+                for k in range(tables.POINTS):
+                    choices = []
+                    for case in group.cases_for(edge):
+                        event = matching(case, measured_at, group.output)
+                        delay, transition, _ = measured_at[(event, group.output, i, k)]
+                        choices.append((event, delay, transition))
+                    _, delays[i][k], transitions[i][k] = tables.slowest(choices)
+            tables_of[edge] = (delays, transitions)
+        result["timing"].setdefault(group.output, []).append((group, tables_of))
+
+    # internal energy of each output and related pin, from the slowest side state
+    for output in cell.outputs:
+        for pin in cell.inputs:
+            related = [key for key in measured_at if key[1] == output and key[0].pin == pin]
+            if not related:
+                continue
+            energy = {}
+            for edge in ("rise", "fall"):
+                chosen = {key[0] for key in related if dict(key[0].moves)[output] == edge}
+                if not chosen:
+                    continue
+                values = [[0.0] * tables.POINTS for _ in range(tables.POINTS)]
+                for i in range(tables.POINTS):
+                    for k in range(tables.POINTS):
+                        entry = tables.slowest([(event, measured_at[(event, output, i, k)][0],
+                                                 measured_at[(event, output, i, k)][2]) for event in chosen])
+                        values[i][k] = entry[2]
+                energy[edge] = values
+            result["energy"].setdefault(output, {})[pin] = energy
+
+    # the largest load must bring the slowest transition to its limit
+    for output, grid in grids.items():
+        worst = max(transitions[-1][-1] for group, tables_of in result["timing"].get(output, [])
+                    for _, transitions in tables_of.values())
+        if abs(worst - tables.MAX_TRANSITION) > LOAD_TOLERANCE * tables.MAX_TRANSITION:
+            raise CharacteriseError(f"{where}: {cell.name} {output}: transition {worst * 1e9:.4g} ns at the "
+                                    f"largest load {grid[-1] * 1e15:.4g} fF, not within "
+                                    f"{LOAD_TOLERANCE:.0%} of {tables.MAX_TRANSITION * 1e9:g} ns")
+    return result
+
+
+def matching(case, measured_at, output):
+    for key in measured_at:
+        event = key[0]
+        if (event.pin, event.edge, event.inputs, event.state) == (case.pin, case.edge, case.inputs, case.state):
+            return event
+    raise CharacteriseError(f"no run for {case.pin} {case.edge} from {model.show(case.before())} to {output}")
+
+
+# ----------------------------------------------------------------------------
+# Jobs
+# ----------------------------------------------------------------------------
+
+def probe_job(corner, cells, netlists, folder):
+    started = time.monotonic()
+    probe = probe_runs(cells)
+    values = runs.simulate(corner, cells, probe, netlists, folder, step=50e-12) if probe else []
+    return probe_figures(cells, probe, values), len(probe), time.monotonic() - started
+
+
+def table_job(corner, cell, probe, standard, netlist, folder):
+    started = time.monotonic()
+    found, slews, grids, column = table_runs(cell, probe, standard)
+    values = runs.simulate(corner, [cell], found, [netlist], folder) if found else []
+    result = figures(cell, corner, list(zip(found, values)), slews, grids, column, folder)
+    return result, len(found), time.monotonic() - started
+
+
+def characterise(cells, corners, extracted, out, standard, jobs, report=print):
+    """Figures of every cell at every corner: a probe deck per corner, then
+    a table deck per cell and corner, spread over a pool of workers."""
+    out = Path(out)
+    logic = [cell for cell in cells if cell.inputs]
+    netlist = {cell.name: Path(extracted) / f"{cell.name}.spice" for cell in cells}
+    started = time.monotonic()
+    count = 0
+    results = {corner.name: {} for corner in corners}
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        probes = {corner.name: pool.submit(probe_job, corner, logic, [netlist[cell.name] for cell in logic],
+                                           out / corner.name / "probe")
+                  for corner in corners}
+        probed = {}
+        for corner in corners:
+            probed[corner.name], number, seconds = probes[corner.name].result()
+            count += number
+            report(f"characterise {'probe':24} {corner.name:14} {number:5} runs {seconds:7.1f} s")
+        work = {}
+        for corner in corners:
+            for cell in cells:
+                if not cell.logic:
+                    results[corner.name][cell.name] = {}
+                    continue
+                work[(corner.name, cell.name)] = pool.submit(
+                    table_job, corner, cell, probed[corner.name].get(cell.name), standard,
+                    netlist[cell.name], out / corner.name / cell.name)
+        for corner in corners:
+            for cell in cells:
+                if (corner.name, cell.name) not in work:
+                    continue
+                result, number, seconds = work[(corner.name, cell.name)].result()
+                results[corner.name][cell.name] = result
+                count += number
+                report(f"characterise {cell.name:24} {corner.name:14} {number:5} runs {seconds:7.1f} s")
+    return results, count, time.monotonic() - started

@@ -1,0 +1,210 @@
+# ============================================================================
+# liberty.py: Liberty library text of one corner
+# ============================================================================
+
+from gals12t.characterise.model import EDGES
+
+NANO, PICO_FARAD, PICO_JOULE, NANO_WATT = 1e9, 1e12, 1e12, 1e9
+INDENT = "    "
+
+
+def number(value):
+    return f"{value:.7g}"
+
+
+def index_text(values, scale):
+    return '"' + ", ".join(number(value * scale) for value in values) + '"'
+
+
+def render(node):
+    """A function tree in Liberty's operators."""
+    kind, argument = node
+    if kind == "var":
+        return argument
+    if kind == "const":
+        return "1" if argument else "0"
+    if kind == "not":
+        inner = render(argument)
+        return f"!{inner}" if argument[0] in ("var", "const") else f"!({inner})"
+    symbol = {"and": "&", "or": "|", "xor": "^"}[kind]
+    parts = [render(child) if child[0] in ("var", "const", "not") else f"({render(child)})"
+             for child in argument]
+    return symbol.join(parts)
+
+
+def condition(values):
+    return "&".join(name if value else f"!{name}" for name, value in values.items())
+
+
+class Writer:
+    def __init__(self):
+        self.lines, self.depth = [], 0
+
+    def line(self, text=""):
+        self.lines.append(INDENT * self.depth + text if text else "")
+
+    def attribute(self, name, value, quoted=False):
+        self.line(f'{name} : "{value}";' if quoted else f"{name} : {value};")
+
+    def open(self, head):
+        self.line(head + " {")
+        self.depth += 1
+
+    def close(self):
+        self.depth -= 1
+        self.line("}")
+
+    def table(self, kind, template, index_1, index_2, values, scale):
+        self.open(f'{kind} ("{template}")')
+        self.line(f"index_1({index_text(index_1, NANO)});")
+        if index_2 is not None:
+            self.line(f"index_2({index_text(index_2, PICO_FARAD)});")
+        if index_2 is None:
+            self.line(f"values({index_text(values, scale)});")
+        else:
+            rows = [index_text(row, scale) for row in values]
+            self.line("values(" + (", \\\n" + INDENT * (self.depth + 1)).join(rows) + ");")
+        self.close()
+
+
+def header(writer, corner, source):
+    writer.open(f'library ("gals12t__{corner.name}")')
+    writer.line(f"/* {source} */")
+    for name, value in (("technology", '("cmos")'),):
+        writer.line(f"{name} {value};")
+    writer.attribute("delay_model", "table_lookup")
+    for name, value in (("time_unit", "1ns"), ("voltage_unit", "1V"), ("current_unit", "1mA"),
+                        ("leakage_power_unit", "1nW"), ("pulling_resistance_unit", "1kohm")):
+        writer.attribute(name, value, quoted=True)
+    writer.line('capacitive_load_unit (1, "pf");')
+    for edge in EDGES:
+        writer.attribute(f"input_threshold_pct_{edge}", 50)
+        writer.attribute(f"output_threshold_pct_{edge}", 50)
+        writer.attribute(f"slew_lower_threshold_pct_{edge}", 20)
+        writer.attribute(f"slew_upper_threshold_pct_{edge}", 80)
+    writer.attribute("slew_derate_from_library", 1)
+    writer.attribute("default_max_transition", 1.5)
+    writer.attribute("default_input_pin_cap", 0)
+    writer.attribute("default_output_pin_cap", 0)
+    writer.attribute("default_inout_pin_cap", 0)
+    writer.attribute("default_cell_leakage_power", 0)
+    writer.attribute("default_leakage_power_density", 0)
+    writer.attribute("default_fanout_load", 1)
+    writer.attribute("nom_process", 1)
+    writer.attribute("nom_temperature", number(corner.temp))
+    writer.attribute("nom_voltage", number(corner.vdd))
+    writer.open(f'operating_conditions ("{corner.name}")')
+    writer.attribute("process", 1)
+    writer.attribute("temperature", number(corner.temp))
+    writer.attribute("voltage", number(corner.vdd))
+    writer.attribute("tree_type", "balanced_tree", quoted=True)
+    writer.close()
+    writer.attribute("default_operating_conditions", corner.name, quoted=True)
+    for name, value in (("VPWR", corner.vdd), ("VGND", 0), ("VPB", corner.vdd), ("VNB", 0)):
+        writer.line(f'voltage_map ("{name}", {number(value)});')
+    writer.open('lu_table_template ("delay_7x7")')
+    writer.attribute("variable_1", "input_net_transition")
+    writer.attribute("variable_2", "total_output_net_capacitance")
+    writer.line('index_1("1, 2, 3, 4, 5, 6, 7");')
+    writer.line('index_2("1, 2, 3, 4, 5, 6, 7");')
+    writer.close()
+    writer.open('power_lut_template ("energy_7x7")')
+    writer.attribute("variable_1", "input_transition_time")
+    writer.attribute("variable_2", "total_output_net_capacitance")
+    writer.line('index_1("1, 2, 3, 4, 5, 6, 7");')
+    writer.line('index_2("1, 2, 3, 4, 5, 6, 7");')
+    writer.close()
+
+
+PG_PINS = (("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None),
+           ("VPB", "nwell", None), ("VPWR", "primary_power", "VPB"))
+
+
+def pg_pins(writer):
+    for name, kind, bias in PG_PINS:
+        writer.open(f'pg_pin ("{name}")')
+        writer.attribute("pg_type", kind)
+        if bias:
+            writer.attribute("related_bias_pin", bias, quoted=True)
+        else:
+            writer.attribute("physical_connection", "device_layer")
+        writer.attribute("voltage_name", name, quoted=True)
+        writer.close()
+
+
+def cell_text(writer, cell, figures):
+    """One cell; figures holds what the runs gave (see characterise)."""
+    writer.line()
+    writer.open(f'cell ("{cell.name}")')
+    writer.attribute("area", number(cell.area))
+    if cell.logic:
+        for values, power in figures["leakage"]:
+            writer.open("leakage_power ()")
+            writer.attribute("value", number(power * NANO_WATT))
+            if values:
+                writer.attribute("when", condition(values), quoted=True)
+            writer.close()
+        writer.attribute("cell_leakage_power", number(figures["cell_leakage"] * NANO_WATT))
+    pg_pins(writer)
+    for pin in cell.inputs:
+        capacitance = figures["capacitance"][pin]
+        writer.open(f'pin ("{pin}")')
+        writer.attribute("direction", "input")
+        writer.attribute("capacitance", number(capacitance["mean"] * PICO_FARAD))
+        writer.attribute("rise_capacitance", number(capacitance["rise"] * PICO_FARAD))
+        writer.attribute("fall_capacitance", number(capacitance["fall"] * PICO_FARAD))
+        writer.attribute("max_transition", number(figures["max_transition"] * NANO))
+        writer.attribute("related_ground_pin", "VGND", quoted=True)
+        writer.attribute("related_power_pin", "VPWR", quoted=True)
+        writer.close()
+    for pin, node in cell.outputs.items():
+        writer.open(f'pin ("{pin}")')
+        writer.attribute("direction", "output")
+        uses_state = cell.state and cell.state in render(node).replace("(", " ").replace(")", " ").split()
+        writer.attribute("state_function" if uses_state else "function", render(node), quoted=True)
+        if pin in figures["max_capacitance"]:
+            writer.attribute("max_capacitance", number(figures["max_capacitance"][pin] * PICO_FARAD))
+            writer.attribute("max_transition", number(figures["max_transition"] * NANO))
+        writer.attribute("related_ground_pin", "VGND", quoted=True)
+        writer.attribute("related_power_pin", "VPWR", quoted=True)
+        slews, loads = figures["slews"], figures["loads"].get(pin)
+        for related, energy in figures["energy"].get(pin, {}).items():
+            writer.open("internal_power ()")
+            writer.attribute("related_pin", related, quoted=True)
+            for edge in EDGES:
+                if edge in energy:
+                    writer.table(f"{edge}_power", "energy_7x7", slews, loads, energy[edge], PICO_JOULE)
+            writer.close()
+        for group, tables in figures["timing"].get(pin, []):
+            writer.open("timing ()")
+            writer.attribute("related_pin", group.pin, quoted=True)
+            writer.attribute("timing_sense", group.sense)
+            writer.attribute("timing_type", group.kind)
+            for edge in EDGES:
+                if edge in tables:
+                    delays, transitions = tables[edge]
+                    writer.table(f"cell_{edge}", "delay_7x7", slews, loads, delays, NANO)
+                    writer.table(f"{edge}_transition", "delay_7x7", slews, loads, transitions, NANO)
+            writer.close()
+        writer.close()
+    if cell.state:
+        writer.open(f'pin ("{cell.state}")')
+        writer.attribute("direction", "internal")
+        writer.attribute("internal_node", cell.state, quoted=True)
+        writer.close()
+        from gals12t.characterise.model import statetable
+        rows = statetable(cell)
+        writer.open(f'statetable ("{" ".join(cell.inputs)}", "{cell.state}")')
+        text = ", ".join(f"{' '.join(inputs)} : - : {following}" for inputs, following in rows)
+        writer.attribute("table", text, quoted=True)
+        writer.close()
+    writer.close()
+
+
+def library(corner, cells, figures, source):
+    writer = Writer()
+    header(writer, corner, source)
+    for cell in cells:
+        cell_text(writer, cell, figures[cell.name])
+    writer.close()
+    return "\n".join(writer.lines) + "\n"

@@ -1,0 +1,335 @@
+# ============================================================================
+# model.py: cell functions, states and timing arcs for Liberty
+# ============================================================================
+
+import dataclasses
+import itertools
+import re
+import tomllib
+from pathlib import Path
+
+from gals12t.hazards.spec import PYTHON, Parser, SpecError, evaluate
+
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+EDGES = ("rise", "fall")
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+def other(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
+# ----------------------------------------------------------------------------
+# Cell description
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Cell:
+    name: str
+    ports: list                  # netlist order, supplies last
+    inputs: list
+    outputs: dict                # pin -> parsed function
+    texts: dict                  # pin -> function as written
+    area: float                  # um2
+    state: str = None            # internal node of a statetable cell
+    next_state: tuple = None
+    next_text: str = None
+    clear: str = None            # input that forces the state to 0
+    devices: int = 0
+
+    @property
+    def logic(self):
+        return bool(self.outputs)
+
+    def variables(self):
+        return self.inputs + ([self.state] if self.state else [])
+
+    def next_of(self, values):
+        if not self.state:
+            return None
+        return evaluate(self.next_state, values, PYTHON)
+
+    def settle(self, inputs, state=None):
+        """State after the inputs have been held, from a starting state."""
+        if not self.state:
+            return None
+        values = dict(inputs, **{self.state: state})
+        for _ in range(4):
+            following = self.next_of(values)
+            if following == values[self.state]:
+                return following
+            values[self.state] = following
+        raise CharacteriseError(f"{self.name}: the state does not settle at "
+                                f"{show(inputs)} from {self.state}={int(state)}")
+
+    def outputs_at(self, inputs, state=None):
+        values = dict(inputs)
+        if self.state:
+            values[self.state] = state
+        return {pin: evaluate(node, values, PYTHON) for pin, node in self.outputs.items()}
+
+    def stable_states(self):
+        """Every input vector with each state that it holds."""
+        found = []
+        for bits in itertools.product((False, True), repeat=len(self.inputs)):
+            inputs = dict(zip(self.inputs, bits))
+            if not self.state:
+                found.append((inputs, None))
+                continue
+            for state in (False, True):
+                if self.next_of(dict(inputs, **{self.state: state})) == state:
+                    found.append((inputs, state))
+        return found
+
+    def path_to(self, inputs, state):
+        """Input vectors that bring the cell from a forced state to this one,
+        one input change at a time; the last vector is the target's."""
+        if not self.state:
+            return [inputs]
+        forced = []
+        for start, _ in self.stable_states():
+            low, high = self.settle(start, False), self.settle(start, True)
+            if low == high:
+                forced.append((start, low))
+        if not forced:
+            raise CharacteriseError(f"{self.name}: no input vector forces the state {self.state}")
+        target = (key(inputs), state)
+        queue = [(start, held, [start]) for start, held in forced]
+        seen = {(key(start), held) for start, held, _ in queue}
+        while queue:
+            current, held, path = queue.pop(0)
+            if (key(current), held) == target:
+                return path
+            for pin in self.inputs:
+                following = dict(current, **{pin: not current[pin]})
+                settled = self.settle(following, held)
+                if (key(following), settled) not in seen:
+                    seen.add((key(following), settled))
+                    queue.append((following, settled, path + [following]))
+        raise CharacteriseError(f"{self.name}: state {show(inputs)} {self.state}={int(state)} "
+                                f"is not reachable")
+
+
+def key(inputs):
+    return tuple(sorted(inputs.items()))
+
+
+def show(values):
+    return " ".join(f"{name}={int(value)}" for name, value in values.items())
+
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+
+def netlist_ports(path, name):
+    """Port list of a cell's extracted netlist, with its device count."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"{path}: extracted netlist not found; run "
+                                f"'signoff extract signoff/gals12t.toml {name}'")
+    text = path.read_text()
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)$", text, re.M | re.I)
+    if not match:
+        raise CharacteriseError(f"{path}: no '.subckt {name}' line")
+    if not re.search(rf"^\.ends\b", text[match.end():], re.M | re.I):
+        raise CharacteriseError(f"{path}: subcircuit {name} has no .ends line")
+    ports = match.group(1).split()
+    if ports[-4:] != list(SUPPLIES):
+        raise CharacteriseError(f"{path}: ports of {name} must end with {' '.join(SUPPLIES)}")
+    devices = len(re.findall(r"^X\S*\s.*\bsky130_fd_pr__\w+", text, re.M | re.I))
+    return ports, devices
+
+
+def lef_area(path, name):
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"{path}: library LEF not found")
+    match = re.search(rf"^MACRO\s+{re.escape(name)}\s*$(.*?)^END\s+{re.escape(name)}\s*$",
+                      path.read_text(), re.M | re.S)
+    if not match:
+        raise CharacteriseError(f"{path}: no MACRO {name}")
+    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", match.group(1), re.M)
+    if not size:
+        raise CharacteriseError(f"{path}: MACRO {name} has no SIZE")
+    return round(float(size.group(1)) * float(size.group(2)), 6)
+
+
+def parse(text, names, what, cell):
+    try:
+        return Parser(text, set(names), kind="function", shown=text).expression()
+    except SpecError as error:
+        raise CharacteriseError(f"{cell}: {what}: {error}") from None
+
+
+def read(name, netlist, lef, description=None):
+    """A cell from its extracted netlist, its LEF size and its function file
+    (cells/NAME/NAME.liberty.toml); a cell without one has no logic."""
+    ports, devices = netlist_ports(netlist, name)
+    area = lef_area(lef, name)
+    signals = ports[:-4]
+    data = {}
+    if description is not None:
+        description = Path(description)
+        if description.is_file():
+            try:
+                data = tomllib.loads(description.read_text())
+            except tomllib.TOMLDecodeError as error:
+                raise CharacteriseError(f"{description}: {error}") from None
+            unknown = set(data) - {"outputs", "state"}
+            if unknown:
+                raise CharacteriseError(f"{description}: unknown table {', '.join(sorted(unknown))}")
+    texts = data.get("outputs", {})
+    if not texts:
+        if signals:
+            raise CharacteriseError(f"{name}: pins {' '.join(signals)} but no outputs in "
+                                    f"{description or 'a function file'}")
+        return Cell(name, ports, [], {}, {}, area, devices=devices)
+    for pin in texts:
+        if pin not in signals:
+            raise CharacteriseError(f"{name}: output {pin} is not a port of the netlist "
+                                    f"({' '.join(signals)})")
+    inputs = [pin for pin in signals if pin not in texts]
+    cell = Cell(name, ports, inputs, {}, dict(texts), area, devices=devices)
+    state = data.get("state", {})
+    if state:
+        unknown = set(state) - {"node", "next", "clear"}
+        if unknown or "node" not in state or "next" not in state:
+            raise CharacteriseError(f"{description}: [state] takes node, next and clear")
+        cell.state, cell.next_text = state["node"], state["next"]
+        if cell.state in signals:
+            raise CharacteriseError(f"{name}: state node {cell.state} is also a port")
+        cell.next_state = parse(cell.next_text, cell.variables(), f"next state {cell.state}", name)
+        cell.clear = state.get("clear")
+        if cell.clear is not None and cell.clear not in inputs:
+            raise CharacteriseError(f"{name}: clear pin {cell.clear} is not an input")
+    for pin, text in texts.items():
+        cell.outputs[pin] = parse(text, cell.variables(), f"output {pin}", name)
+    if cell.clear:
+        for inputs, state in cell.stable_states():
+            if inputs[cell.clear] and state:
+                raise CharacteriseError(f"{name}: {cell.clear}=1 does not clear {cell.state} "
+                                        f"at {show(inputs)}")
+    return cell
+
+
+# ----------------------------------------------------------------------------
+# Timing arcs
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Case:
+    """One input edge from one stable state that moves one output."""
+    pin: str
+    edge: str
+    output: str
+    out_edge: str
+    inputs: tuple                # (name, value) before the edge
+    state: bool = None
+
+    @property
+    def sense(self):
+        return "positive_unate" if self.edge == self.out_edge else "negative_unate"
+
+    def before(self):
+        return dict(self.inputs)
+
+    def after(self):
+        return dict(self.inputs, **{self.pin: self.edge == "rise"})
+
+    def side(self, cell):
+        values = {name: value for name, value in self.inputs if name != self.pin}
+        if cell.state:
+            values[cell.state] = self.state
+        return values
+
+
+@dataclasses.dataclass
+class Group:
+    """A Liberty timing group: one related pin, one sense, one type."""
+    pin: str
+    output: str
+    sense: str
+    kind: str                    # combinational or clear
+    cases: list
+
+    def edges(self):
+        return [edge for edge in EDGES if any(case.out_edge == edge for case in self.cases)]
+
+    def cases_for(self, out_edge):
+        return [case for case in self.cases if case.out_edge == out_edge]
+
+
+def cases(cell):
+    """Every input edge from every stable state, with the outputs it moves."""
+    found, quiet = [], []
+    for inputs, state in cell.stable_states():
+        before = cell.outputs_at(inputs, state)
+        for pin in cell.inputs:
+            edge = "fall" if inputs[pin] else "rise"
+            following = dict(inputs, **{pin: not inputs[pin]})
+            settled = cell.settle(following, state) if cell.state else None
+            after = cell.outputs_at(following, settled)
+            moved = [output for output in cell.outputs if before[output] != after[output]]
+            for output in moved:
+                found.append(Case(pin, edge, output, "rise" if after[output] else "fall",
+                                  tuple(inputs.items()), state))
+            if not moved:
+                quiet.append(Case(pin, edge, None, None, tuple(inputs.items()), state))
+    return found, quiet
+
+
+def groups(cell):
+    """Timing groups of each output: a clear, then one group for each sense
+    of each related pin, as the kit writes an xor."""
+    found, _ = cases(cell)
+    result = []
+    for output in cell.outputs:
+        for pin in cell.inputs:
+            mine = [case for case in found if case.output == output and case.pin == pin]
+            if cell.clear == pin:
+                clearing = [case for case in mine if case.edge == "rise" and case.out_edge == "fall"]
+                if clearing:
+                    result.append(Group(pin, output, "negative_unate", "clear", clearing))
+                mine = [case for case in mine if case not in clearing]
+            for sense in ("positive_unate", "negative_unate"):
+                chosen = [case for case in mine if case.sense == sense]
+                if chosen:
+                    result.append(Group(pin, output, sense, "combinational", chosen))
+    return result
+
+
+def statetable(cell):
+    """Rows of the Liberty statetable: inputs, present state, next state."""
+    rows = []
+    for bits in itertools.product((False, True), repeat=len(cell.inputs)):
+        inputs = dict(zip(cell.inputs, bits))
+        low = cell.next_of(dict(inputs, **{cell.state: False}))
+        high = cell.next_of(dict(inputs, **{cell.state: True}))
+        if (low, high) == (False, True):
+            following = "N"
+        elif low == high:
+            following = "H" if low else "L"
+        else:
+            raise CharacteriseError(f"{cell.name}: {cell.state} toggles at {show(inputs)}, "
+                                    f"which a statetable of this cell does not hold")
+        rows.append(([("H" if value else "L") for value in bits], following))
+    # rows that differ in one input become one row with '-', first input first
+    merged = True
+    while merged:
+        merged = False
+        for position in range(len(cell.inputs)):
+            for first, second in itertools.combinations(rows, 2):
+                same = all(a == b for index, (a, b) in enumerate(zip(first[0], second[0])) if index != position)
+                if same and first[1] == second[1] and {first[0][position], second[0][position]} == {"H", "L"}:
+                    joined = list(first[0])
+                    joined[position] = "-"
+                    rows = [row for row in rows if row is not first and row is not second] + [(joined, first[1])]
+                    merged = True
+                    break
+            if merged:
+                break
+    return sorted(rows, key=lambda row: (row[1], row[0]))
