@@ -21,9 +21,9 @@ define stage
 	exit $$status
 endef
 
-.PHONY: all layouts docs yield pipeline test hazards budget sizing pytest function $(DECKS:%=function-%) testbench pending signoff lef doc clean
+.PHONY: all layouts docs yield liberty pipeline test hazards budget sizing pytest function $(DECKS:%=function-%) testbench pending signoff lef doc lib clean
 
-all: layouts docs pipeline
+all: layouts docs liberty pipeline
 
 # ----------------------------------------------------------------------------
 # Views
@@ -48,6 +48,12 @@ build/doc/rules.rst: $(READY) gals12t/rules.py gals12t/docs.py
 yield: layouts
 	$(call stage,yield,$(PYTHON) -m gals12t.yieldcheck --gds build/gds --out build/yield --doc build/doc/yield.rst)
 
+# Liberty views of every drawn cell at the four corners, on the netlists
+# that signoff extracts
+liberty: layouts sizing
+	$(call stage,extract,signoff extract signoff/gals12t.toml $$($(PYTHON) -m gals12t.characterise --list) > /dev/null)
+	$(call stage,liberty,$(PYTHON) -m gals12t.characterise --jobs $(JOBS))
+
 # ----------------------------------------------------------------------------
 # Routed block
 # ----------------------------------------------------------------------------
@@ -69,6 +75,9 @@ pipeline: layouts
 # Copy the built views over the committed ones
 lef: layouts
 	cp build/lef/gals12t.lef lef/gals12t.lef
+
+lib: liberty
+	cp build/lib/*.lib lib/
 
 doc: docs
 	cp build/doc/rules.rst doc/rules.rst
@@ -126,4 +135,5 @@ signoff: all
 	$(call stage,signoff,signoff run signoff/gals12t.toml)
 
 clean:
-	rm -rf build/gds build/lef build/doc build/yield build/sizing build/signoff build/pipeline $(RUNS) $(BENCH)
+	rm -rf build/gds build/lef build/doc build/yield build/sizing build/extracted build/lib build/characterise \
+		build/signoff build/pipeline $(RUNS) $(BENCH)

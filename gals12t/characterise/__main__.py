@@ -44,11 +44,15 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", help="corner name (default: all four)")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
                         help="ngspice processes at once, one thread each")
+    parser.add_argument("--list", action="store_true", help="print the cells and stop")
     parser.add_argument("names", nargs="*", help="cells (default: every drawn cell)")
     arguments = parser.parse_args(argv)
     started = time.monotonic()
+    names = arguments.names or list(generators.GENERATORS)
+    if arguments.list:
+        print(" ".join(names))
+        return 0
     try:
-        names = arguments.names or list(generators.GENERATORS)
         corners = [corner for corner in flow.CORNERS if not arguments.corner or corner.name in arguments.corner]
         unknown = set(arguments.corner or ()) - {corner.name for corner in flow.CORNERS}
         if unknown:
@@ -59,7 +63,7 @@ def main(argv=None):
         cells = [model.read(name, Path(arguments.extracted) / f"{name}.spice", arguments.lef,
                             Path(arguments.cells) / name / f"{name}.liberty.toml")
                  for name in names]
-        results, count, seconds = flow.characterise(cells, corners, arguments.extracted, arguments.runs,
+        results, count, seconds, _ = flow.characterise(cells, corners, arguments.extracted, arguments.runs,
                                                     standard, arguments.jobs)
         out = Path(arguments.out)
         out.mkdir(parents=True, exist_ok=True)

@@ -5,7 +5,7 @@
 import dataclasses
 import time
 from collections import defaultdict
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from gals12t.characterise import model, runs, tables
@@ -18,12 +18,13 @@ CORNERS = (
     Corner("ss_n40C_1v60", "ss", 1.60, -40),
     Corner("ff_n40C_1v95", "ff", 1.95, -40),
 )
-PROBE_LOADS = (50e-15, 150e-15)          # F, loads that find the largest load
-PROBE_SETTLE = (5e-9, 0.1e-9 / 1e-15)    # s, and s per F, each step of a probe run
-SETTLE_FACTOR = 3                        # settle time over the slowest response
+PROBE_LOADS = (30e-15, 90e-15)           # F, loads that find the largest load
+PROBE_SETTLE = (3e-9, 0.12e-9 / 1e-15)   # s, and s per F, each step of a probe run
+SETTLE_FACTOR = 2.5                      # settle time over the slowest response
 SETTLE_FLOOR = 0.3e-9                    # s
 CAPACITANCE_SLEW = 2                     # slew index of the pin capacitance runs
 LOAD_TOLERANCE = 0.05                    # largest-load transition against the limit
+GROUP_DEVICES = 16                       # transistors in one table deck of small cells
 
 
 @dataclasses.dataclass(frozen=True)
@@ -277,47 +278,74 @@ def probe_job(corner, cells, netlists, folder):
     return probe_figures(cells, probe, values), len(probe), time.monotonic() - started
 
 
-def table_job(corner, cell, probe, standard, netlist, folder):
+def table_job(corner, group, probes, standard, netlists, folder):
+    """Runs of a group of cells in one deck; every cell of the group is in
+    the circuit of every run, so groups hold small cells only."""
     started = time.monotonic()
-    found, slews, grids, column = table_runs(cell, probe, standard)
-    values = runs.simulate(corner, [cell], found, [netlist], folder) if found else []
-    result = figures(cell, corner, list(zip(found, values)), slews, grids, column, folder)
-    return result, len(found), time.monotonic() - started
+    found, grids = [], {}
+    for cell in group:
+        runs_of, slews, grid, column = table_runs(cell, probes.get(cell.name), standard)
+        found += [run for run in runs_of if run.pin is not None]
+        grids[cell.name] = (runs_of, slews, grid, column)
+    found += [run for cell in group for run in grids[cell.name][0] if run.pin is None]
+    values = dict(zip(map(id, found), runs.simulate(corner, group, found, netlists, folder))) if found else {}
+    results = {}
+    for cell in group:
+        runs_of, slews, grid, column = grids[cell.name]
+        measured = [(run, values[id(run)]) for run in runs_of]
+        results[cell.name] = (figures(cell, corner, measured, slews, grid, column, folder), len(runs_of))
+    return results, time.monotonic() - started
+
+
+def groups_of(cells, limit=GROUP_DEVICES):
+    """Cells packed into decks, the largest first; a cell over the limit
+    has a deck of its own."""
+    packed = []
+    for cell in sorted(cells, key=lambda cell: -cell.devices):
+        for group in packed:
+            if sum(member.devices for member in group) + cell.devices <= limit:
+                group.append(cell)
+                break
+        else:
+            packed.append([cell])
+    return packed
 
 
 def characterise(cells, corners, extracted, out, standard, jobs, report=print):
     """Figures of every cell at every corner: a probe deck per corner, then
-    a table deck per cell and corner, spread over a pool of workers."""
+    table decks of cell groups, spread over a pool of workers with the
+    largest groups first."""
     out = Path(out)
     logic = [cell for cell in cells if cell.inputs]
     netlist = {cell.name: Path(extracted) / f"{cell.name}.spice" for cell in cells}
     started = time.monotonic()
-    count = 0
-    results = {corner.name: {} for corner in corners}
+    count, records = 0, []
+    results = {corner.name: {cell.name: {} for cell in cells} for corner in corners}
+    packed = groups_of([cell for cell in cells if cell.logic])
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        probes = {corner.name: pool.submit(probe_job, corner, logic, [netlist[cell.name] for cell in logic],
-                                           out / corner.name / "probe")
+        probes = {pool.submit(probe_job, corner, logic, [netlist[cell.name] for cell in logic],
+                              out / corner.name / "probe"): corner
                   for corner in corners}
-        probed = {}
-        for corner in corners:
-            probed[corner.name], number, seconds = probes[corner.name].result()
-            count += number
-            report(f"characterise {'probe':24} {corner.name:14} {number:5} runs {seconds:7.1f} s")
         work = {}
-        for corner in corners:
-            for cell in cells:
-                if not cell.logic:
-                    results[corner.name][cell.name] = {}
-                    continue
-                work[(corner.name, cell.name)] = pool.submit(
-                    table_job, corner, cell, probed[corner.name].get(cell.name), standard,
-                    netlist[cell.name], out / corner.name / cell.name)
-        for corner in corners:
-            for cell in cells:
-                if (corner.name, cell.name) not in work:
-                    continue
-                result, number, seconds = work[(corner.name, cell.name)].result()
-                results[corner.name][cell.name] = result
+        for future in as_completed(probes):
+            corner = probes[future]
+            probed, number, seconds = future.result()
+            count += number
+            records.append({"deck": "probe", "corner": corner.name, "runs": number, "seconds": seconds,
+                            "devices": sum(cell.devices for cell in logic)})
+            report(f"characterise {'probe':24} {corner.name:14} {number:5} runs {seconds:7.1f} s")
+            for group in packed:
+                folder = out / corner.name / "_".join(cell.name.split("__")[-1] for cell in group)
+                work[pool.submit(table_job, corner, group, probed, standard,
+                                 [netlist[cell.name] for cell in group], folder)] = corner
+        for future in as_completed(work):
+            corner = work[future]
+            done, seconds = future.result()
+            records.append({"deck": " ".join(done), "corner": corner.name, "seconds": seconds,
+                            "runs": sum(number for _, number in done.values()),
+                            "devices": sum(cell.devices for cell in cells if cell.name in done)})
+            for name, (result, number) in done.items():
+                results[corner.name][name] = result
                 count += number
-                report(f"characterise {cell.name:24} {corner.name:14} {number:5} runs {seconds:7.1f} s")
-    return results, count, time.monotonic() - started
+                report(f"characterise {name:24} {corner.name:14} {number:5} runs {seconds:7.1f} s")
+    return results, count, time.monotonic() - started, records

@@ -52,6 +52,7 @@ class Run:
     loads: dict = dataclasses.field(default_factory=dict)     # output -> F
     settle: float = 2e-9         # s, time given to each step
     hold: float = 0.0            # s, a leakage run's last state
+    step: float = None           # s, largest time step if not the deck's
     moves: dict = dataclasses.field(default_factory=dict)     # output -> edge
     levels: dict = dataclasses.field(default_factory=dict)    # output -> level before
     finals: dict = dataclasses.field(default_factory=dict)    # output -> level after
@@ -111,13 +112,16 @@ def padded(points, count, vdd):
 
 
 def instance(index, cell):
-    return f"x{index} " + " ".join(f"{port}_{index}" if port not in ("VGND", "VNB", "VPB", "VPWR")
-                                   else port for port in cell.ports) + f" {cell.name}"
+    """Each cell of a deck has supplies of its own, so that its energy and
+    leakage are its own; the grounds are shared."""
+    nets = [f"{port}_{index}" if port not in ("VGND", "VNB") else port for port in cell.ports]
+    return f"x{index} " + " ".join(nets) + f" {cell.name}"
 
 
 def circuit(cells, vdd, count):
-    lines = [f"vvpwr VPWR 0 {vdd:g}", "vvgnd VGND 0 0", f"vvpb VPB 0 {vdd:g}", "vvnb VNB 0 0"]
+    lines = ["vvgnd VGND 0 0", "vvnb VNB 0 0"]
     for index, cell in enumerate(cells):
+        lines += [f"vvpwr_{index} VPWR_{index} 0 {vdd:g}", f"vvpb_{index} VPB_{index} 0 {vdd:g}"]
         lines.append(instance(index, cell))
         for pin in cell.inputs:
             lines.append(f"v{pin}_{index} {pin}_{index} 0 pwl({padded([(0.0, False)], count, vdd)})")
@@ -141,11 +145,12 @@ def measures(run, cells, vdd, step, count):
     start, stop = run.start, run.stop
     if run.pin is None:
         lines.append(f"tran {LEAKAGE_STEP:.3g} {stop + LEAKAGE_STEP:.6g} 0 {LEAKAGE_STEP:.3g}")
-        lines.append(f"meas tran i_pwr find i(vvpwr) at={stop:.6g}")
-        lines.append(f"meas tran i_pb find i(vvpb) at={stop:.6g}")
+        lines.append(f"meas tran i_pwr find i(vvpwr_{index}) at={stop:.6g}")
+        lines.append(f"meas tran i_pb find i(vvpb_{index}) at={stop:.6g}")
         names += ["i_pwr", "i_pb"]
     else:
         # run a little past the window, so that a level read at its end is found
+        step = run.step or step
         lines.append(f"tran {step:.3g} {stop + step:.6g} 0 {step:.3g}")
         node = f"{run.pin}_{index}"
         for output, level in run.levels.items():
@@ -163,8 +168,8 @@ def measures(run, cells, vdd, step, count):
         for output in run.finals:
             lines.append(f"meas tran f_{output} find v({output}_{index}) at={stop:.6g}")
             names.append(f"f_{output}")
-        lines.append(f"meas tran e_pwr integ i(vvpwr) from={start:.6g} to={stop:.6g}")
-        lines.append(f"meas tran e_pb integ i(vvpb) from={start:.6g} to={stop:.6g}")
+        lines.append(f"meas tran e_pwr integ i(vvpwr_{index}) from={start:.6g} to={stop:.6g}")
+        lines.append(f"meas tran e_pb integ i(vvpb_{index}) from={start:.6g} to={stop:.6g}")
         lines.append(f"meas tran q_in integ i(v{node}) from={start:.6g} to={stop:.6g}")
         names += ["e_pwr", "e_pb", "q_in"]
     names = [name.lower() for name in names]

@@ -1,0 +1,3 @@
+# merge whose function names a pin that the cell does not have
+[outputs]
+Z = "A ^ Q"

@@ -1,0 +1,324 @@
+# ============================================================================
+# test_characterise.py: tests of the characteriser
+# ============================================================================
+
+import json
+import os
+import stat
+from pathlib import Path
+
+import pytest
+
+from gals12t.characterise import __main__ as command
+from gals12t.characterise import flow, liberty, model, runs, tables
+from gals12t.characterise.model import CharacteriseError
+from gals12t.characterise.runs import Corner, Run
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "characterise"
+TYPICAL = Corner("tt_025C_1v80", "tt", 1.80, 25)
+
+
+def cell(netlist="rendezvous.spice", description="rendezvous.toml", name="gals12t__rendezvous_1"):
+    return model.read(name, CASES / netlist, CASES / "cells.lef", CASES / description)
+
+
+def merge(description=None):
+    if description is None:
+        return model.read("gals12t__merge_1", CASES / "merge.spice", CASES / "cells.lef",
+                          ROOT / "cells" / "gals12t__merge_1" / "gals12t__merge_1.liberty.toml")
+    return model.read("gals12t__merge_1", CASES / "merge.spice", CASES / "cells.lef", CASES / description)
+
+
+# ----------------------------------------------------------------------------
+# Cell descriptions
+# ----------------------------------------------------------------------------
+
+def test_cell_is_read_with_its_pins_area_and_state():
+    rendezvous = cell()
+    assert rendezvous.inputs == ["A", "B", "CLR"]
+    assert list(rendezvous.outputs) == ["Z"]
+    assert rendezvous.state == "IQ" and rendezvous.clear == "CLR"
+    assert rendezvous.area == pytest.approx(5.98 * 4.08)
+    assert rendezvous.devices == 2
+
+
+def test_function_naming_an_unknown_pin_fails():
+    with pytest.raises(CharacteriseError, match=r"output Z: function \"A \^ Q\": unknown variable 'Q' at column 5"):
+        merge("unknown_pin.toml")
+
+
+def test_missing_netlist_fails():
+    with pytest.raises(CharacteriseError, match="extracted netlist not found; run 'signoff extract"):
+        model.read("gals12t__merge_1", CASES / "absent.spice", CASES / "cells.lef", None)
+
+
+@pytest.mark.parametrize("netlist, message", [
+    ("rendezvous.spice", "no '.subckt gals12t__merge_1' line"),
+    ("no_ends.spice", "has no .ends line"),
+    ("supplies.spice", "must end with VGND VNB VPB VPWR"),
+])
+def test_garbled_netlist_fails(netlist, message):
+    with pytest.raises(CharacteriseError, match=message):
+        model.read("gals12t__merge_1", CASES / netlist, CASES / "cells.lef", None)
+
+
+def test_cell_missing_from_the_lef_fails():
+    with pytest.raises(CharacteriseError, match="no MACRO gals12t__inv_1"):
+        model.lef_area(CASES / "cells.lef", "gals12t__inv_1")
+
+
+def test_pins_without_a_function_fail():
+    with pytest.raises(CharacteriseError, match="pins A B Z but no outputs"):
+        model.read("gals12t__merge_1", CASES / "merge.spice", CASES / "cells.lef", CASES / "absent.toml")
+
+
+def test_statetable_merges_rows_first_input_first():
+    rows = model.statetable(cell())
+    assert (["-", "-", "H"], "L") in rows
+    assert (["H", "L", "L"], "N") in rows and (["L", "H", "L"], "N") in rows
+    assert (["H", "H", "L"], "H") in rows and (["L", "L", "L"], "L") in rows
+    assert len(rows) == 5
+
+
+def test_toggling_state_is_refused_by_the_statetable():
+    toggle = cell(description="toggle.toml")
+    with pytest.raises(CharacteriseError, match="IQ toggles at"):
+        model.statetable(toggle)
+
+
+def test_every_hold_state_is_reached_from_a_forced_state():
+    rendezvous = cell()
+    held = {"A": False, "B": True, "CLR": False}
+    path = rendezvous.path_to(held, True)
+    assert path[-1] == held
+    assert rendezvous.settle(path[0], False) == rendezvous.settle(path[0], True)
+    assert len(path) == 2
+
+
+def test_xor_has_a_group_of_each_sense_for_each_input():
+    found = [(group.pin, group.sense, group.kind) for group in model.groups(merge())]
+    assert found == [("A", "positive_unate", "combinational"), ("A", "negative_unate", "combinational"),
+                     ("B", "positive_unate", "combinational"), ("B", "negative_unate", "combinational")]
+
+
+def test_clear_is_a_group_of_its_own_and_its_release_is_combinational():
+    groups = [(group.pin, group.sense, group.kind, group.edges(), len(group.cases))
+              for group in model.groups(cell()) if group.pin == "CLR"]
+    assert groups == [("CLR", "negative_unate", "clear", ["fall"], 3),
+                      ("CLR", "negative_unate", "combinational", ["rise"], 1)]
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+
+def test_slowest_side_state_is_picked_in_either_order():
+    slow, fast = ("B=1", 30e-12, 9e-12), ("B=0", 20e-12, 12e-12)
+    assert tables.slowest([slow, fast]) == slow
+    assert tables.slowest([fast, slow]) == slow
+
+
+def test_slowest_of_nothing_fails():
+    with pytest.raises(CharacteriseError, match="no side state"):
+        tables.slowest([])
+
+
+def test_loads_hold_the_standard_load_and_end_at_the_largest():
+    grid = tables.loads(13.5e-15, 140e-15)
+    assert len(grid) == 7 and grid[0] == 0.5e-15 and grid[-1] == pytest.approx(140e-15)
+    assert 13.5e-15 in grid
+    assert grid == sorted(grid)
+
+
+def test_standard_load_past_the_largest_load_is_refused():
+    with pytest.raises(CharacteriseError, match="must lie between"):
+        tables.loads(13.5e-15, 13e-15)
+
+
+def test_slews_span_the_library_range():
+    assert tables.slews()[0] == 0.01e-9 and tables.slews()[-1] == 1.5e-9
+
+
+def table():
+    slews, loads = [0.01, 0.1, 1.5], [0.0005, 0.0135, 0.14]
+    return tables.Table(slews, loads, [[1.0, 2.0, 3.0], [4.0, 5.0, 6.0], [7.0, 8.0, 9.0]])
+
+
+def test_lookup_inside_the_table_interpolates():
+    assert table().at(0.1, 0.0135) == pytest.approx(5.0)
+    assert table().at(0.055, 0.0135) == pytest.approx(3.5)
+    assert table().at(1.5, 0.14) == pytest.approx(9.0)
+
+
+@pytest.mark.parametrize("slew, load, what", [
+    (1.5001, 0.0135, "slew 1.5001 lies outside"),
+    (0.0099, 0.0135, "slew 0.0099 lies outside"),
+    (0.1, 0.1401, "load 0.1401 lies outside"),
+    (0.1, 0.00049, "load 0.00049 lies outside"),
+])
+def test_lookup_just_past_the_table_is_refused(slew, load, what):
+    with pytest.raises(CharacteriseError, match=what):
+        table().at(slew, load)
+
+
+def test_largest_load_between_two_probes():
+    assert tables.largest_load([(50e-15, 0.5e-9), (150e-15, 1.5e-9)]) == pytest.approx(150e-15)
+    assert tables.largest_load([(150e-15, 2.5e-9), (50e-15, 0.5e-9)]) == pytest.approx(100e-15)
+
+
+def test_largest_load_past_the_probes_is_extended():
+    assert tables.largest_load([(50e-15, 0.4e-9), (150e-15, 0.9e-9)]) == pytest.approx(270e-15)
+
+
+def test_largest_load_needs_a_growing_transition():
+    with pytest.raises(CharacteriseError, match="does not grow with load"):
+        tables.largest_load([(50e-15, 0.9e-9), (150e-15, 0.9e-9)])
+    with pytest.raises(CharacteriseError, match="two loads at least"):
+        tables.largest_load([(50e-15, 0.9e-9)])
+
+
+# ----------------------------------------------------------------------------
+# ngspice output
+# ----------------------------------------------------------------------------
+
+def one_run():
+    return [Run(merge(), [{"A": False, "B": False}], "A", "rise", 0.05e-9, {"Z": 13.5e-15})]
+
+
+def test_measurement_that_never_crosses_fails():
+    text = (CASES / "never.log").read_text()
+    with pytest.raises(CharacteriseError, match="measurement d_z never crossed its threshold"):
+        runs.read_log(text, one_run(), [["l_z", "d_z"]], "never.log")
+
+
+def test_garbled_measurement_fails():
+    text = (CASES / "garbled.log").read_text()
+    with pytest.raises(CharacteriseError, match="measurement d_z is garbled"):
+        runs.read_log(text, one_run(), [["l_z", "d_z"]], "garbled.log")
+
+
+def test_unfinished_deck_fails():
+    text = (CASES / "unfinished.log").read_text()
+    with pytest.raises(CharacteriseError, match="the deck did not finish"):
+        runs.read_log(text, one_run(), [["l_z", "d_z"]], "unfinished.log")
+
+
+def test_missing_measurement_fails():
+    text = "@@ run 0\nl_z = 0\n@@ run end\n"
+    with pytest.raises(CharacteriseError, match="measurement d_z is missing"):
+        runs.read_log(text, one_run(), [["l_z", "d_z"]], "missing")
+
+
+def test_output_off_its_rail_before_the_edge_fails():
+    run = one_run()[0]
+    run.levels = {"Z": False}
+    with pytest.raises(CharacteriseError, match="Z is 0.300 V before the edge, expected 0"):
+        runs.check_levels(run, {"l_z": 0.3}, 1.8, "here")
+
+
+def fake_ngspice(folder, text, code):
+    """An ngspice on PATH that prints text and exits with code."""
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text(f"#!/bin/sh\ncat <<'EOF'\n{text}\nEOF\nexit {code}\n")
+    program.chmod(program.stat().st_mode | stat.S_IXUSR)
+    return f"{folder}{os.pathsep}{os.environ['PATH']}"
+
+
+@pytest.fixture
+def models(tmp_path, monkeypatch):
+    library = tmp_path / "pdk" / runs.MODELS
+    library.parent.mkdir(parents=True)
+    library.write_text("* models\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    return tmp_path
+
+
+def test_failed_ngspice_run_fails(models, monkeypatch):
+    monkeypatch.setenv("PATH", fake_ngspice(models / "bin", "Error: unknown subckt: x0", 1))
+    with pytest.raises(CharacteriseError, match="ngspice exit code 1: Error: unknown subckt"):
+        runs.simulate(TYPICAL, [merge()], one_run(), [CASES / "merge.spice"], models / "run")
+
+
+def test_ngspice_error_inside_a_run_fails(models, monkeypatch):
+    log = "@@ run 0\nError: no such vector v(z_0)\n@@ run end"
+    monkeypatch.setenv("PATH", fake_ngspice(models / "bin", log, 0))
+    with pytest.raises(CharacteriseError, match="ngspice error in run 0"):
+        runs.simulate(TYPICAL, [merge()], one_run(), [CASES / "merge.spice"], models / "run")
+
+
+def test_missing_models_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(CharacteriseError, match="model library not found"):
+        runs.header(TYPICAL, [])
+
+
+def test_deck_pads_every_waveform_to_one_length():
+    rendezvous = cell()
+    first = Run(rendezvous, rendezvous.path_to({"A": False, "B": True, "CLR": False}, True), "CLR", "rise",
+                0.05e-9, {"Z": 13.5e-15}, settle=1e-9)
+    second = Run(rendezvous, [{"A": False, "B": False, "CLR": True}], "CLR", "fall", 0.05e-9,
+                 {"Z": 13.5e-15}, settle=1e-9)
+    lengths = set()
+    for run in (first, second):
+        lines, _ = runs.measures(run, [rendezvous], 1.8, 20e-12, 6)
+        lengths |= {len(line.split("[")[-1].split()) for line in lines if line.startswith("alter @v")}
+    assert lengths == {6 * 2 + 1}
+
+
+# ----------------------------------------------------------------------------
+# Figures and the command line
+# ----------------------------------------------------------------------------
+
+def test_negative_leakage_fails():
+    run = Run(merge(), [{"A": False, "B": False}], tag=("leakage", {"A": False, "B": False}, None))
+    with pytest.raises(CharacteriseError, match="leakage at A=0 B=0 is .* not positive"):
+        flow.leakage_figures(merge(), [(run, {"i_pwr": 1e-12, "i_pb": 0.0})], 1.8, "here")
+
+
+def test_standard_load_comes_from_the_sizing_study(tmp_path):
+    path = tmp_path / "study.json"
+    path.write_text(json.dumps({"standard_load": {"mean": 13.4734e-15}}))
+    assert command.standard_load(path) == pytest.approx(13.5e-15)
+    path.write_text(json.dumps({"standard_load": {"mean": 13.47}}))
+    with pytest.raises(CharacteriseError, match="is not a capacitance in farads"):
+        command.standard_load(path)
+    path.write_text("{")
+    with pytest.raises(CharacteriseError, match="no standard load"):
+        command.standard_load(path)
+
+
+def test_liberty_functions_use_liberty_operators():
+    parsed = model.parse("!(A & B) | C ^ !D", ["A", "B", "C", "D"], "output Y", "cell")
+    assert liberty.render(parsed) == "!(A&B)|(C^!D)"
+
+
+# ----------------------------------------------------------------------------
+# Time step
+# ----------------------------------------------------------------------------
+
+def test_time_step_error_is_small(tmp_path):
+    """The deck's largest time step against a step of 1 ps, on the fastest
+    and the slowest edge of the extracted inverter."""
+    inverter = model.read("gals12t__inv_1", ROOT / "tests" / "fixtures" / "characterise" / "gals12t__inv_1.spice",
+                          ROOT / "lef" / "gals12t.lef",
+                          ROOT / "cells" / "gals12t__inv_1" / "gals12t__inv_1.liberty.toml")
+    points = [(edge, slew, load) for edge in ("rise", "fall") for slew, load in ((0.01e-9, 0.5e-15), (1.5e-9, 13.5e-15))]
+    found = []
+    for step in (runs.MAX_STEP, 1e-12):
+        for edge, slew, load in points:
+            before = {"A": edge == "fall"}
+            found.append(Run(inverter, [before], "A", edge, slew, {"Y": load}, settle=2e-9, step=step,
+                             moves={"Y": "fall" if edge == "rise" else "rise"},
+                             levels={"Y": edge == "rise"}, finals={"Y": edge == "fall"}))
+    values = runs.simulate(TYPICAL, [inverter], found, [inverter_netlist()], tmp_path)
+    coarse, fine = values[:len(points)], values[len(points):]
+    for point, rough, exact in zip(points, coarse, fine):
+        for name in ("d_y", "s_y"):
+            error = abs(rough[name] - exact[name])
+            assert error <= max(0.005 * abs(exact[name]), 0.2e-12), (point, name, rough[name], exact[name])
+
+
+def inverter_netlist():
+    return ROOT / "tests" / "fixtures" / "characterise" / "gals12t__inv_1.spice"
