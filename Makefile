@@ -21,7 +21,7 @@ define stage
 	exit $$status
 endef
 
-.PHONY: all layouts docs yield pipeline test hazards budget sizing pytest function $(DECKS:%=function-%) testbench pending signoff lef doc clean
+.PHONY: all layouts docs yield pipeline test hazards budget sizing pytest function $(DECKS:%=function-%) testbench pending signoff lef doc verilog clean
 
 all: layouts docs pipeline
 
@@ -74,6 +74,10 @@ doc: docs
 	cp build/doc/rules.rst doc/rules.rst
 	cp build/doc/yield.rst doc/yield.rst
 	cp build/doc/sizing.rst doc/sizing.rst
+
+# Path delays of the models from the typical corner
+verilog: $(READY)
+	$(PYTHON) -m gals12t.specify --lib lib/gals12t__tt_025C_1v80.lib $(MODELS)
 
 # ----------------------------------------------------------------------------
 # Tests
