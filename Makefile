@@ -78,6 +78,7 @@ lef: layouts
 
 lib: liberty
 	cp build/lib/*.lib lib/
+	$(PYTHON) -m gals12t.specify --lib lib/gals12t__tt_025C_1v80.lib $(MODELS)
 
 doc: docs
 	cp build/doc/rules.rst doc/rules.rst

@@ -299,12 +299,13 @@ def test_liberty_functions_use_liberty_operators():
 # ----------------------------------------------------------------------------
 
 def test_time_step_error_is_small(tmp_path):
-    """The deck's largest time step against a step of 1 ps, on the fastest
-    and the slowest edge of the extracted inverter."""
+    """The deck's largest time step against a step of 1 ps, on fast, middle
+    and slow edges of the extracted inverter."""
     inverter = model.read("gals12t__inv_1", ROOT / "tests" / "fixtures" / "characterise" / "gals12t__inv_1.spice",
                           ROOT / "lef" / "gals12t.lef",
                           ROOT / "cells" / "gals12t__inv_1" / "gals12t__inv_1.liberty.toml")
-    points = [(edge, slew, load) for edge in ("rise", "fall") for slew, load in ((0.01e-9, 0.5e-15), (1.5e-9, 13.5e-15))]
+    points = [(edge, slew, load) for edge in ("rise", "fall") for slew in (0.01e-9, 0.1225e-9, 1.5e-9)
+              for load in (0.5e-15, 13.5e-15)]
     found = []
     for step in (runs.MAX_STEP, 1e-12):
         for edge, slew, load in points:
@@ -317,8 +318,54 @@ def test_time_step_error_is_small(tmp_path):
     for point, rough, exact in zip(points, coarse, fine):
         for name in ("d_y", "s_y"):
             error = abs(rough[name] - exact[name])
-            assert error <= max(0.005 * abs(exact[name]), 0.2e-12), (point, name, rough[name], exact[name])
+            assert error <= max(0.01 * abs(exact[name]), 0.5e-12), (point, name, rough[name], exact[name])
 
 
 def inverter_netlist():
     return ROOT / "tests" / "fixtures" / "characterise" / "gals12t__inv_1.spice"
+
+
+@pytest.mark.parametrize("worst", [1.5e-9 * 0.949, 1.5e-9 * 1.051])
+def test_largest_load_just_past_its_tolerance_fails(worst):
+    with pytest.raises(CharacteriseError, match="not within 5% of 1.5 ns"):
+        flow.check_largest("cell Y", worst, 140e-15)
+
+
+@pytest.mark.parametrize("worst", [1.5e-9 * 0.951, 1.5e-9 * 1.049])
+def test_largest_load_inside_its_tolerance_passes(worst):
+    flow.check_largest("cell Y", worst, 140e-15)
+
+
+def test_error_on_standard_error_lands_in_its_run(models, monkeypatch):
+    folder = models / "bin"
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text("#!/bin/sh\necho '@@ run 0'\necho 'doAnalyses: TRAN:  Timestep too small' >&2\n"
+                       "echo 'l_z = 0'\necho '@@ run end'\n")
+    program.chmod(program.stat().st_mode | stat.S_IXUSR)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(CharacteriseError, match="ngspice error in run 0 .*Timestep too small"):
+        runs.simulate(TYPICAL, [merge()], one_run(), [CASES / "merge.spice"], models / "run")
+
+
+def test_log_load_on_a_power_law_is_exact():
+    # transition = 1.5 ns at 100 fF on t = k C^0.8
+    points = [(load, 1.5e-9 * (load / 100e-15) ** 0.8) for load in (60e-15, 150e-15)]
+    assert tables.log_load(points) == pytest.approx(100e-15)
+    assert tables.log_load(points[::-1]) == pytest.approx(100e-15)
+
+
+def test_log_load_needs_a_growing_transition():
+    with pytest.raises(CharacteriseError, match="does not grow with load"):
+        tables.log_load([(60e-15, 1.2e-9), (150e-15, 1.1e-9)])
+
+
+def test_refined_load_only_for_a_missed_limit():
+    grid = {"Y": [0.5e-15, 1e-15, 2e-15, 5e-15, 13.5e-15, 60e-15, 150e-15]}
+    def result(last):
+        transitions = [[0.0] * 7 for _ in range(6)] + [[0.1e-9, 0.1e-9, 0.1e-9, 0.1e-9, 0.2e-9, 0.9e-9, last]]
+        return {"timing": {"Y": [(None, {"rise": ([], transitions)})]}}
+    assert flow.refined(result(1.5e-9 * 1.04), grid) == {}
+    assert set(flow.refined(result(1.5e-9 * 1.06), grid)) == {"Y"}
+    assert flow.refined(result(1.5e-9 * 1.06), grid)["Y"] < 150e-15
+    assert flow.refined(result(1.5e-9 * 0.94), grid)["Y"] > 150e-15

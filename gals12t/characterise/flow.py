@@ -18,13 +18,14 @@ CORNERS = (
     Corner("ss_n40C_1v60", "ss", 1.60, -40),
     Corner("ff_n40C_1v95", "ff", 1.95, -40),
 )
-PROBE_LOADS = (30e-15, 90e-15)           # F, loads that find the largest load
-PROBE_SETTLE = (3e-9, 0.12e-9 / 1e-15)   # s, and s per F, each step of a probe run
+PROBE_LOADS = (60e-15, 180e-15)          # F, loads that find the largest load
+PROBE_SETTLE = (1.5e-9, 0.06e-9 / 1e-15) # s, and s per F, each step of a probe run
 SETTLE_FACTOR = 2.5                      # settle time over the slowest response
 SETTLE_FLOOR = 0.3e-9                    # s
 CAPACITANCE_SLEW = 2                     # slew index of the pin capacitance runs
 LOAD_TOLERANCE = 0.05                    # largest-load transition against the limit
 GROUP_DEVICES = 16                       # transistors in one table deck of small cells
+CORRECTIONS = 2                          # reruns of a cell at a refined largest load
 
 
 @dataclasses.dataclass(frozen=True)
@@ -74,7 +75,11 @@ def probe_runs(cells):
             for load in PROBE_LOADS:
                 settle = PROBE_SETTLE[0] + PROBE_SETTLE[1] * load
                 loads = {output: load for output in cell.outputs}
-                found.append(event_run(cell, event, tables.SLEW_RANGE[1], loads, settle, (event, load)))
+                run = event_run(cell, event, tables.SLEW_RANGE[1], loads, settle, (event, load))
+                # a probe reads only the delay and the transition, so it may
+                # end before the output has fully settled
+                run.finals = {}
+                found.append(run)
     return found
 
 
@@ -248,15 +253,35 @@ def figures(cell, corner, found, slews, grids, column, where):
                 energy[edge] = values
             result["energy"].setdefault(output, {})[pin] = energy
 
-    # the largest load must bring the slowest transition to its limit
-    for output, grid in grids.items():
-        worst = max(transitions[-1][-1] for group, tables_of in result["timing"].get(output, [])
-                    for _, transitions in tables_of.values())
-        if abs(worst - tables.MAX_TRANSITION) > LOAD_TOLERANCE * tables.MAX_TRANSITION:
-            raise CharacteriseError(f"{where}: {cell.name} {output}: transition {worst * 1e9:.4g} ns at the "
-                                    f"largest load {grid[-1] * 1e15:.4g} fF, not within "
-                                    f"{LOAD_TOLERANCE:.0%} of {tables.MAX_TRANSITION * 1e9:g} ns")
     return result
+
+
+def slowest_at_largest_slew(result, output):
+    """The slowest transition of an output at the largest input slew, at
+    each load of its grid."""
+    rows = [transitions[-1] for group, tables_of in result["timing"].get(output, [])
+            for _, transitions in tables_of.values()]
+    return [max(column) for column in zip(*rows)]
+
+
+def refined(result, grids):
+    """A better largest load for each output whose last column misses the
+    limit by more than the tolerance, from the last two columns."""
+    found = {}
+    for output, grid in grids.items():
+        row = slowest_at_largest_slew(result, output)
+        if abs(row[-1] - tables.MAX_TRANSITION) > LOAD_TOLERANCE * tables.MAX_TRANSITION:
+            found[output] = tables.log_load(list(zip(grid[-2:], row[-2:])))
+    return found
+
+
+def check_largest(where, worst, largest):
+    """max_capacitance is the load at which the slowest transition, at the
+    largest input slew, reaches max_transition."""
+    if abs(worst - tables.MAX_TRANSITION) > LOAD_TOLERANCE * tables.MAX_TRANSITION:
+        raise CharacteriseError(f"{where}: transition {worst * 1e9:.4g} ns at the largest load "
+                                f"{largest * 1e15:.4g} fF, not within {LOAD_TOLERANCE:.0%} of "
+                                f"{tables.MAX_TRANSITION * 1e9:g} ns")
 
 
 def matching(case, measured_at, output):
@@ -274,14 +299,14 @@ def matching(case, measured_at, output):
 def probe_job(corner, cells, netlists, folder):
     started = time.monotonic()
     probe = probe_runs(cells)
-    values = runs.simulate(corner, cells, probe, netlists, folder, step=50e-12) if probe else []
+    values = runs.simulate(corner, cells, probe, netlists, folder, runs.PROBE_STEP, runs.PROBE_OPTIONS) \
+        if probe else []
     return probe_figures(cells, probe, values), len(probe), time.monotonic() - started
 
 
-def table_job(corner, group, probes, standard, netlists, folder):
+def run_group(corner, group, probes, standard, netlists, folder):
     """Runs of a group of cells in one deck; every cell of the group is in
     the circuit of every run, so groups hold small cells only."""
-    started = time.monotonic()
     found, grids = [], {}
     for cell in group:
         runs_of, slews, grid, column = table_runs(cell, probes.get(cell.name), standard)
@@ -293,8 +318,34 @@ def table_job(corner, group, probes, standard, netlists, folder):
     for cell in group:
         runs_of, slews, grid, column = grids[cell.name]
         measured = [(run, values[id(run)]) for run in runs_of]
-        results[cell.name] = (figures(cell, corner, measured, slews, grid, column, folder), len(runs_of))
-    return results, time.monotonic() - started
+        results[cell.name] = (figures(cell, corner, measured, slews, grid, column, folder), len(runs_of), grid)
+    return results
+
+
+def table_job(corner, group, probes, standard, netlists, folder):
+    """A group's tables; a cell whose largest load misses the transition
+    limit is run again alone at a load found from its own last columns."""
+    started = time.monotonic()
+    probes = {name: dict(probe) for name, probe in probes.items()}
+    results = run_group(corner, group, probes, standard, netlists, folder)
+    for attempt in range(1, CORRECTIONS + 1):
+        again = [cell for cell in group if refined(results[cell.name][0], results[cell.name][2])]
+        for index, cell in enumerate(again):
+            count = results[cell.name][1]
+            probes[cell.name]["largest"] = dict(probes[cell.name]["largest"],
+                                                **refined(results[cell.name][0], results[cell.name][2]))
+            rerun = run_group(corner, [cell], probes, standard, [netlists[group.index(cell)]],
+                              Path(folder) / f"again_{attempt}_{cell.name}")
+            result, number, grid = rerun[cell.name]
+            results[cell.name] = (result, count + number, grid)
+    done = {}
+    for cell in group:
+        result, number, grid = results[cell.name]
+        for output in grid:
+            check_largest(f"{folder}: {cell.name} {output}", slowest_at_largest_slew(result, output)[-1],
+                          grid[output][-1])
+        done[cell.name] = (result, number)
+    return done, time.monotonic() - started
 
 
 def groups_of(cells, limit=GROUP_DEVICES):

@@ -13,8 +13,10 @@ from gals12t.characterise.model import CharacteriseError, show
 
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
-OPTIONS = ".option num_threads=1 reltol=1e-4 abstol=1e-15 chgtol=1e-17"
-MAX_STEP = 20e-12                # s, largest time step of every measured transient
+OPTIONS = ".option num_threads=1 trtol=2 reltol=1e-4 chgtol=1e-16"
+PROBE_OPTIONS = ".option num_threads=1"   # kit defaults: a probe only sizes the grid
+PROBE_STEP = 100e-12             # s
+MAX_STEP = 50e-12                # s, largest time step of every measured transient
 EDGE = 20e-12                    # s, ramp of the edges that set up a state
 START = 50e-12                   # s, first edge after the operating point
 SLEW_SPAN = 0.6                  # 20% to 80% of a straight ramp
@@ -23,6 +25,7 @@ IDLE_LOAD = 1e-15                # F on the outputs of a cell that is not being 
 PAD = 1e-3                       # s between the points that pad a waveform
 LEAKAGE_HOLD = 100e-6            # s, hold of a leakage run
 LEAKAGE_STEP = 10e-6             # s, largest time step of a leakage run
+LEAKAGE_ABSTOL = 1e-15           # A
 
 ERROR = re.compile(r"^\s*(Error\b(?!: measure)|Fatal|ERROR)|simulation\(s\) aborted|"
                    r"Timestep too small|no such command|Unable to find definition|"
@@ -73,14 +76,14 @@ class Run:
         return self.start + self.ramp + self.settle
 
 
-def header(corner, netlists):
+def header(corner, netlists, options=OPTIONS):
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise CharacteriseError("PDK_ROOT is not set")
     library = Path(root) / MODELS
     if not library.is_file():
         raise CharacteriseError(f"{library}: model library not found")
-    lines = [f'.lib "{library}" {corner.section}', OPTIONS, f".temp {corner.temp:g}"]
+    lines = [f'.lib "{library}" {corner.section}', options, f".temp {corner.temp:g}"]
     lines += [f'.include "{Path(path).resolve()}"' for path in netlists]
     return lines
 
@@ -178,9 +181,9 @@ def measures(run, cells, vdd, step, count):
     return lines, names
 
 
-def deck(corner, cells, runs, netlists, step=MAX_STEP):
+def deck(corner, cells, runs, netlists, step=MAX_STEP, options=OPTIONS):
     lines = [f"* characterisation of {', '.join(cell.name for cell in cells)} at {corner.name}, "
-             f"written by python -m gals12t.characterise", *header(corner, netlists)]
+             f"written by python -m gals12t.characterise", *header(corner, netlists, options)]
     count = max([len(waveform(run, pin)) for run in runs for pin in run.cell.inputs] + [1]) + 1
     lines += circuit(cells, corner.vdd, count)
     lines += [".control"]
@@ -192,9 +195,10 @@ def deck(corner, cells, runs, netlists, step=MAX_STEP):
         control, names = measures(run, cells, corner.vdd, step, count)
         # A node that a transistor holds only in subthreshold settles as 1/t,
         # and trapezoidal steps ring on it, so leakage is read at the end of a
-        # long hold under Gear integration.
+        # long hold under Gear integration, with a current tolerance below
+        # the picoampere leakage.
         if run.pin is None and (number == 0 or runs[number - 1].pin is not None):
-            lines.append("option method=gear")
+            lines.append(f"option method=gear abstol={LEAKAGE_ABSTOL:g}")
         lines.append(f"echo {MARKER} {number}")
         lines += control
         expected.append(names)
@@ -267,20 +271,21 @@ def check_levels(run, values, vdd, where):
                                         f"expected {int(level)}")
 
 
-def simulate(corner, cells, runs, netlists, folder, step=MAX_STEP):
+def simulate(corner, cells, runs, netlists, folder, step=MAX_STEP, options=OPTIONS):
     """Run one deck in its own folder on one thread."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    text, expected = deck(corner, cells, runs, netlists, step)
+    text, expected = deck(corner, cells, runs, netlists, step, options)
     (folder / "deck.sp").write_text(text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()), OMP_NUM_THREADS="1")
     try:
+        # one stream, so that an error lands in the run that caused it
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                              capture_output=True, text=True)
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except FileNotFoundError:
         raise CharacteriseError("ngspice is not on PATH") from None
-    log = done.stdout + done.stderr
+    log = done.stdout
     where = folder / "ngspice.log"
     where.write_text(log)
     if done.returncode != 0:

@@ -62,6 +62,17 @@ def largest_load(points, limit=MAX_TRANSITION):
     return load
 
 
+def log_load(points, limit=MAX_TRANSITION):
+    """Load at which the transition reaches the limit, on a straight line
+    through two (load, transition) points in log-log scale."""
+    (low, low_slew), (high, high_slew) = sorted(points)
+    if not 0 < low < high or not 0 < low_slew < high_slew:
+        raise CharacteriseError(f"transition does not grow with load ({low_slew * 1e9:.4g} ns at "
+                                f"{low * 1e15:.4g} fF, {high_slew * 1e9:.4g} ns at {high * 1e15:.4g} fF)")
+    slope = math.log(high / low) / math.log(high_slew / low_slew)
+    return high * math.exp(slope * math.log(limit / high_slew))
+
+
 # ----------------------------------------------------------------------------
 # Worst side state
 # ----------------------------------------------------------------------------

@@ -1,0 +1,206 @@
+============================
+gals12t characterisation
+============================
+
+The Liberty views of gals12t are written by the project's characteriser,
+``python -m gals12t.characterise`` (``make liberty``), from ngspice runs on
+the netlists that ``signoff extract signoff/gals12t.toml CELL`` writes into
+build/extracted. The runs use the kit's continuous model library
+(``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``), the one that
+signoff simulates with, and one thread per ngspice process. Units,
+thresholds and the driver ramp follow the kit's hd library
+sky130_fd_sc_hd__tt_025C_1v80.
+
+1. Library views
+================
+
+One whole library is written for each locked corner, named as the kit names
+its files. The committed copies in lib/ are held to the rebuilt ones in
+build/lib by signoff's rebuilt check (figures within 1 % or 0.5 ps), and
+signoff/gals12t.toml names each as the ``lib`` of its corner. The corners
+are listed below.
+
+==============  =======  ========  ===============  ==================================
+Corner          Process  VDD (V)   Temperature (C)  File
+==============  =======  ========  ===============  ==================================
+tt_025C_1v80    tt       1.80      25               lib/gals12t__tt_025C_1v80.lib
+ss_100C_1v60    ss       1.60      100              lib/gals12t__ss_100C_1v60.lib
+ss_n40C_1v60    ss       1.60      -40              lib/gals12t__ss_n40C_1v60.lib
+ff_n40C_1v95    ff       1.95      -40              lib/gals12t__ff_n40C_1v95.lib
+==============  =======  ========  ===============  ==================================
+
+Times are in ns, capacitances in pF, voltages in V, currents in mA, leakage
+in nW and internal energy in pJ. Delays are taken at 50 % of the supply and
+transitions from 20 % to 80 %.
+
+Every cell that is drawn is in every file. The cells that are not drawn yet
+(tff_1, transfer_1, dffdet_1, dff2_1) are not, and their liberty and arcs
+items stand on the pending list.
+
+2. Cell models
+==============
+
+Each cell with logic has a function file, cells/NAME/NAME.liberty.toml,
+that gives every output's function and, for a cell with a state, the state
+node, its next-state function and the input that clears it. Pins and their
+order come from the extracted netlist, and the area from the cell's SIZE in
+the library LEF. A function that names a pin the netlist does not have is
+refused. The models are listed below.
+
+======================  =========================================================================
+Cell                    Liberty model
+======================  =========================================================================
+gals12t__inv_1          Y = !A
+gals12t__buf_2          X = A
+gals12t__branch_1       X1 = A, X2 = A
+gals12t__merge_1        Z = A^B, one timing group of each sense for each input, as the kit's xor2
+gals12t__rendezvous_1   statetable over A, B and CLR with internal node IQ, Z from state_function
+gals12t__tie_1          HI = 1, LO = 0, leakage only
+tap_2, fill_1 to fill_8 area and power pins only
+======================  =========================================================================
+
+The statetable of gals12t__rendezvous_1 is derived from its next-state
+function, IQ' = !CLR & (A&B | A&IQ | B&IQ). A and B each have one
+positive-unate arc to Z, from the states in which they move it. CLR has a
+clear arc (timing_type clear, negative unate, Z falling) from the three
+states that hold Z = 1, and a combinational arc for its fall with A = B = 1,
+when Z rises.
+
+3. Method
+=========
+
+3.1 Arcs and side states
+------------------------
+
+The characteriser takes every input edge from every stable state of the
+cell. An edge that moves an output is an arc of that output, grouped by
+related pin, sense and type. Each table entry is the slowest side state of
+its group: among the states that give the group's output edge, the one
+with the largest delay at that grid point, whose transition and energy are
+taken with it. A state cell is brought to each state by a path of input
+vectors from a state that its inputs force (for the Rendezvous, CLR = 1 or
+A = B), one input change at a time.
+
+3.2 Index grids
+---------------
+
+Every delay, transition and energy table is 7 by 7. The input slews are
+geometric from 0.01 ns to 1.5 ns (0.01, 0.02305, 0.05313, 0.1225, 0.2823,
+0.6507, 1.5). The loads run from 0.5 fF to the output's max_capacitance,
+geometric below and above the standard load of doc/sizing.rst (13.5 fF),
+which is one of the seven. Where a cell has several outputs, each has its
+own loads and a run loads every output at the same index.
+
+3.3 max_capacitance and max_transition
+--------------------------------------
+
+The input pins and default_max_transition are 1.5 ns, the largest slew of
+the tables. An output's max_transition is the same 1.5 ns, and its
+max_capacitance is the load at which the slowest transition of any of its
+arcs, driven at 1.5 ns, reaches 1.5 ns. It is found at each corner by a
+probe deck that drives every arc at 1.5 ns into 30 fF and 90 fF and
+interpolates, or extends, the slowest transition to 1.5 ns. The last column
+of the tables then lies at max_capacitance, and the characteriser refuses to
+write a library in which the slowest transition there is more than 5 % from
+1.5 ns. tests/test_liberty_views.py holds every committed file to the same
+rule, and tests/test_characterise.py checks the rule just past 5 % on both
+sides.
+
+3.4 Runs
+--------
+
+An input edge is a straight ramp between the rails that lasts slew / 0.6,
+the driver that signoff's arcs check assumes by default. Each output carries
+a capacitor of the point's load. Before the edge every output must lie
+within 2 % of the supply of its expected level, and after the window within
+2 % of its new one, or the run is an error. The window after the ramp is
+2.5 times the slowest delay plus transition that the probe measured at that
+load, plus 0.3 ns.
+
+The runs of a cell at a corner are batched into one ngspice deck, which
+reads the models once and then alters the sources and loads before each
+transient. Small cells share a deck (up to 16 transistors), each with
+supplies of its own, and every other cell of the deck is held still. A pool
+of decks runs with as many ngspice processes as ``--jobs`` gives (CI passes
+2), each in a run folder of its own under build/characterise.
+
+Every transient runs with a largest time step of 100 ps and ``trtol=2``,
+which lets ngspice's truncation error control place the steps.
+tests/test_characterise.py runs the fastest and the slowest edge of the
+extracted inverter at that step and at 1 ps, and holds every delay and
+transition within 1 % or 0.5 ps of the fine run.
+
+A measurement that never crosses its threshold, an ngspice error inside a
+run, a failed or unfinished deck, a missing or garbled figure and a level
+that has not settled are each an error that names the run, and no Liberty
+file is written.
+
+3.5 Capacitance, energy and leakage
+-----------------------------------
+
+Pin capacitance is charge over swing: the charge that the input source
+delivers over the edge and the window after it, divided by the supply. It
+is taken at the third slew (0.05313 ns) and the standard load, for every
+edge of the pin from every stable state, whether it moves an output or
+not. rise_capacitance and fall_capacitance are the means of each edge, and
+capacitance is their mean.
+
+Internal energy is the energy drawn from VPWR and VPB over the window, less
+the leakage power of the final state over the window, and less C VDD^2 for
+an output that rises into the load C. Where one edge moves two outputs
+(gals12t__branch_1), the energy is shared equally between them. rise_power
+and fall_power are indexed by the output's edge.
+
+Leakage is the power drawn from VPWR and VPB in every stable state, inputs
+and state together, and cell_leakage_power is their mean. A node that is
+held only through a transistor in subthreshold settles as 1/t, and
+trapezoidal steps ring on it, so each state is held for 100 us under Gear
+integration with a current tolerance of 1 fA, and the current is read at
+the end.
+
+4. Verilog delays
+=================
+
+``python -m gals12t.specify`` writes the specify block of every model in
+cells/NAME/NAME.v from the typical file, lib/gals12t__tt_025C_1v80.lib, and
+marks the block as generated. Each path (PIN => OUTPUT) takes its rise and
+fall delay from the cell_rise and cell_fall tables at the fourth slew
+(0.1225 ns) and the standard load (13.5 fF), the larger of two groups where
+a pin has two (merge_1's two senses, rendezvous_1's clear and release of
+CLR). tests/test_specify.py holds the committed models to the committed
+typical file.
+
+5. Cross-check
+==============
+
+A second ngspice deck, benches/characterise/gals12t__inv_1.check.sp, was
+written apart from the characteriser. It runs one transient of the extracted
+inverter (tests/fixtures/characterise/gals12t__inv_1.spice) with a 1 ps step
+and measures each figure by its own .meas lines at 0.05313 ns and 13.5 fF,
+at the typical corner. tests/test_characterise_check.py compares it with the
+committed typical file, within 3 % or 2 ps for delays and transitions and
+5 % for capacitance and the energy sum, and checks that cell_rise and
+cell_fall differ by more than that, so a swapped edge fails. The figures of
+its run are given below.
+
+==================  ===========  ===========  ==========
+Figure              Deck         Liberty      Difference
+==================  ===========  ===========  ==========
+cell_rise (ns)      0.14333      0.14383      -0.35 %
+cell_fall (ns)      0.07305      0.07306      -0.01 %
+rise_transition     0.15810      0.15864      -0.34 %
+fall_transition     0.06364      0.06378      -0.22 %
+capacitance (fF)    2.6838       2.6772       +0.25 %
+rise_power (fJ)     7.793        7.782        +0.14 %
+fall_power (fJ)     -0.648       -0.638       -1.7 %
+rise plus fall      7.144        7.144        +0.01 %
+==================  ===========  ===========  ==========
+
+The two decks agree to well under 1 % on every figure but the split of
+energy between the edges, which the test holds only loosely, so a factor of
+2 or a swapped edge would fail by far.
+
+6. Run time
+===========
+
+See the run figures below.
