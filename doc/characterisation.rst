@@ -187,13 +187,13 @@ its run are given below.
 Figure              Deck         Liberty      Difference
 ==================  ===========  ===========  ==========
 cell_rise (ns)      0.14333      0.14383      -0.35 %
-cell_fall (ns)      0.07305      0.07306      -0.01 %
+cell_fall (ns)      0.07305      0.07312      -0.09 %
 rise_transition     0.15810      0.15864      -0.34 %
-fall_transition     0.06364      0.06378      -0.22 %
-capacitance (fF)    2.6838       2.6772       +0.25 %
-rise_power (fJ)     7.793        7.782        +0.14 %
-fall_power (fJ)     -0.648       -0.638       -1.7 %
-rise plus fall      7.144        7.144        +0.01 %
+fall_transition     0.06364      0.06385      -0.33 %
+capacitance (fF)    2.6838       2.6777       +0.23 %
+rise_power (fJ)     7.793        7.779        +0.17 %
+fall_power (fJ)     -0.648       -0.641       -1.1 %
+rise plus fall      7.144        7.138        +0.09 %
 ==================  ===========  ===========  ==========
 
 The two decks agree to well under 1 % on every figure but the split of
@@ -203,4 +203,43 @@ energy between the edges, which the test holds only loosely, so a factor of
 6. Run time
 ===========
 
-See the run figures below.
+The run time was measured with ``python -m gals12t.characterise.benchmark``,
+which pins the characteriser to two cores, runs it with two workers over
+every drawn cell at the four corners, and times one model load of each
+corner on its own. Its figures on this machine are given below.
+
+==========================================  ==========
+Figure                                      Value
+==========================================  ==========
+Cells drawn                                 11
+Transients (probe, tables and leakage)      4,660
+Wall time on two cores                      233.5 s
+Time of all decks, summed                   465.5 s
+Model load, mean of four corners            12.5 s
+Deck time per run and transistor            3.30 ms
+==========================================  ==========
+
+The first release adds four cells that are not drawn yet. The benchmark
+projects each from its schematic's transistor count, the arcs of its
+planned Liberty model (architecture.md, section 7.2) and its constraint
+tables, each 3 by 3 points with 10 bisection steps and no bracketing, at the
+measured time per run and transistor and one model load per corner. The
+projection is given below.
+
+=====================  ===========  ===============  ================  ==========  =============
+Cell                   Transistors  Delay runs       Search runs       All runs    Deck time (s)
+=====================  ===========  ===============  ================  ==========  =============
+gals12t__tff_1         39           147 per corner   450 per corner    2,388       358
+gals12t__transfer_1    114          294 per corner   450 per corner    2,976       1,171
+gals12t__dffdet_1      36           196 per corner   360 per corner    2,224       315
+gals12t__dff2_1        52           98 per corner    360 per corner    1,832       365
+=====================  ===========  ===============  ================  ==========  =============
+
+With the cells drawn so far, the first release comes to about 1,340 s
+(22.3 minutes) on two cores, within the stage's 25 minutes but with little
+margin. The projection assumes that a run's time grows with the transistor
+count as it does from the inverter to the Rendezvous, and that a constraint
+run costs as much as a table run. The Transfer element's delay line makes
+its transients longer than that, and bracketing each bisection from its
+neighbour's result, as the plan foresees, is not built yet, so the figure
+must be measured again when the sequential cells are characterised.

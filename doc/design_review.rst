@@ -29,8 +29,8 @@ R7   medium    Two-licon gate pads do not fit one site       Gate licons may be 
 R8   medium    Two-mcon landing 0.13 from next-track wire    li1 routing, no landings on next tracks     signoff drc, make yield                closed
 R9   medium    One-site tap joins li1 to met1 by one mcon    Two-site tap, met1 rails in one-site cells  make yield                             closed
 R10  high      transfer_1 may exceed the tap distance        56-site budget, tap columns otherwise       make budget                            review:T1
-R11  medium    Characterisation takes about 48 core-minutes  Batched runs, bisection, 25-minute stage    none yet                               review:R11
-R12  medium    hvt PMOS slower cold than hot at 1.6 V        ss_n40C_1v60 as a fourth corner             signoff logic                          review:R12
+R11  medium    Characterisation takes about 48 core-minutes  Batched runs, bisection, 25-minute stage    characterise.benchmark on two cores    closed
+R12  medium    hvt PMOS slower cold than hot at 1.6 V        ss_n40C_1v60 as a fourth corner             signoff logic, liberty and arcs        review:R12
 ===  ========  ============================================  ==========================================  =====================================  ==========================
 
 1.1 R1, tap across the shared rail
@@ -165,7 +165,15 @@ output. Drawing and routing transfer_1 stand under review:T1.
 Characterisation takes about 48 core-minutes at four corners. The fix is
 batched ngspice runs, bracketed bisection and a 25-minute stage.
 
-No test or run covers it yet, and it stays open under review:R11.
+The characteriser runs many transients in one ngspice process after one
+model load, one thread each, with a pool of processes whose size CI sets to
+two. ``python -m gals12t.characterise.benchmark`` pinned it to two cores and
+characterised the 11 drawn cells at the four corners in 233.5 s (4,660
+transients). Projected from the transistor counts of the four cells that are
+not drawn yet, with 10 bisection steps per constraint point and no
+bracketing, the first release comes to about 22.3 minutes on two cores,
+within the 25-minute stage (doc/characterisation.rst, section 6). The
+projection is measured again when the sequential cells are characterised.
 
 1.12 R12, cold slow corner
 --------------------------
@@ -175,10 +183,11 @@ locked corner.
 
 signoff logic ran every drawn cell with logic (inv_1, merge_1, buf_2,
 branch_1, rendezvous_1 and tie_1) at all four corners, ss_n40C_1v60
-included. The sizing study's RUN bench ran the Transfer element's schematic
-there (doc/sizing.rst, section 6). The run_margin and bundle_margin benches
-and the Liberty views have not run there yet, and the finding stays open
-under review:R12.
+included, and signoff's liberty and arcs checks passed on the Liberty file
+of every corner, lib/gals12t__ss_n40C_1v60.lib included. The sizing study's
+RUN bench ran the Transfer element's schematic there (doc/sizing.rst,
+section 6). The run_margin and bundle_margin benches have not run there
+yet, and the finding stays open under review:R12.
 
 2. Second review
 ================

@@ -369,3 +369,14 @@ def test_refined_load_only_for_a_missed_limit():
     assert set(flow.refined(result(1.5e-9 * 1.06), grid)) == {"Y"}
     assert flow.refined(result(1.5e-9 * 1.06), grid)["Y"] < 150e-15
     assert flow.refined(result(1.5e-9 * 0.94), grid)["Y"] > 150e-15
+
+
+def test_output_reading_the_state_is_a_state_function():
+    text = liberty.library(TYPICAL, [cell()], {"gals12t__rendezvous_1": {
+        "leakage": [], "cell_leakage": 1e-11, "slews": tables.slews(), "loads": {}, "max_transition": 1.5e-9,
+        "max_capacitance": {}, "capacitance": {pin: {"rise": 1e-15, "fall": 1e-15, "mean": 1e-15}
+                                               for pin in ("A", "B", "CLR")},
+        "timing": {}, "energy": {}}}, "test")
+    assert 'state_function : "IQ";' in text
+    assert 'statetable ("A B CLR", "IQ")' in text
+    assert "- - H : - : L" in text and "H L L : - : N" in text

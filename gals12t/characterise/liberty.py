@@ -2,7 +2,7 @@
 # liberty.py: Liberty library text of one corner
 # ============================================================================
 
-from gals12t.characterise.model import EDGES
+from gals12t.characterise.model import EDGES, names, statetable
 
 NANO, PICO_FARAD, PICO_JOULE, NANO_WATT = 1e9, 1e12, 1e12, 1e9
 INDENT = "    "
@@ -160,7 +160,7 @@ def cell_text(writer, cell, figures):
     for pin, node in cell.outputs.items():
         writer.open(f'pin ("{pin}")')
         writer.attribute("direction", "output")
-        uses_state = cell.state and cell.state in render(node).replace("(", " ").replace(")", " ").split()
+        uses_state = cell.state in names(node)
         writer.attribute("state_function" if uses_state else "function", render(node), quoted=True)
         if pin in figures["max_capacitance"]:
             writer.attribute("max_capacitance", number(figures["max_capacitance"][pin] * PICO_FARAD))
@@ -192,7 +192,6 @@ def cell_text(writer, cell, figures):
         writer.attribute("direction", "internal")
         writer.attribute("internal_node", cell.state, quoted=True)
         writer.close()
-        from gals12t.characterise.model import statetable
         rows = statetable(cell)
         writer.open(f'statetable ("{" ".join(cell.inputs)}", "{cell.state}")')
         text = ", ".join(f"{' '.join(inputs)} : - : {following}" for inputs, following in rows)
