@@ -128,7 +128,10 @@ Every transient runs with a largest time step of 100 ps and ``trtol=2``,
 which lets ngspice's truncation error control place the steps.
 tests/test_characterise.py runs the fastest and the slowest edge of the
 extracted inverter at that step and at 1 ps, and holds every delay and
-transition within 1 % or 0.5 ps of the fine run.
+transition within 1 % or 0.5 ps of the fine run. A figure also depends a
+little on the length of its run, through the step control. Between two
+builds whose probes gave different windows, the inverter's delays and
+transitions at the point of section 5 moved by up to 0.1 %.
 
 A measurement that never crosses its threshold, an ngspice error inside a
 run, a failed or unfinished deck, a missing or garbled figure and a level
@@ -156,7 +159,9 @@ and state together, and cell_leakage_power is their mean. A node that is
 held only through a transistor in subthreshold settles as 1/t, and
 trapezoidal steps ring on it, so each state is held for 100 us under Gear
 integration with a current tolerance of 1 fA, and the current is read at
-the end.
+the end. gals12t__tie_1 has no path for a static current in its extracted
+netlist, which holds no well diode, so its figure (about 1e-7 nW) lies below
+that tolerance and stands for zero.
 
 4. Verilog delays
 =================

@@ -12,7 +12,8 @@ import pytest
 from gals12t.characterise import __main__ as command
 from gals12t.characterise import flow, liberty, model, runs, tables
 from gals12t.characterise.model import CharacteriseError
-from gals12t.characterise.runs import Corner, Run
+from gals12t.characterise.runs import Run
+from gals12t.sizing import Corner
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "characterise"
@@ -187,21 +188,21 @@ def one_run():
 
 
 def test_measurement_that_never_crosses_fails():
-    text = (CASES / "never.log").read_text()
+    text = (CASES / "never.out").read_text()
     with pytest.raises(CharacteriseError, match="measurement d_z never crossed its threshold"):
-        runs.read_log(text, one_run(), [["l_z", "d_z"]], "never.log")
+        runs.read_log(text, one_run(), [["l_z", "d_z"]], "never.out")
 
 
 def test_garbled_measurement_fails():
-    text = (CASES / "garbled.log").read_text()
+    text = (CASES / "garbled.out").read_text()
     with pytest.raises(CharacteriseError, match="measurement d_z is garbled"):
-        runs.read_log(text, one_run(), [["l_z", "d_z"]], "garbled.log")
+        runs.read_log(text, one_run(), [["l_z", "d_z"]], "garbled.out")
 
 
 def test_unfinished_deck_fails():
-    text = (CASES / "unfinished.log").read_text()
+    text = (CASES / "unfinished.out").read_text()
     with pytest.raises(CharacteriseError, match="the deck did not finish"):
-        runs.read_log(text, one_run(), [["l_z", "d_z"]], "unfinished.log")
+        runs.read_log(text, one_run(), [["l_z", "d_z"]], "unfinished.out")
 
 
 def test_missing_measurement_fails():
@@ -380,3 +381,13 @@ def test_output_reading_the_state_is_a_state_function():
     assert 'state_function : "IQ";' in text
     assert 'statetable ("A B CLR", "IQ")' in text
     assert "- - H : - : L" in text and "H L L : - : N" in text
+
+
+def test_leakage_run_checks_the_state_it_holds():
+    rendezvous = cell()
+    held = {"A": False, "B": True, "CLR": False}
+    found, _, _, _ = flow.table_runs(rendezvous, {"largest": {"Z": 140e-15}, "settle": (1e-9, 0.0)}, 13.5e-15)
+    leakage = [run for run in found if run.pin is None and run.tag[1] == held and run.tag[2]]
+    assert len(leakage) == 1 and leakage[0].finals == {"Z": True}
+    lines, names = runs.measures(leakage[0], [rendezvous], 1.8, runs.MAX_STEP, 6)
+    assert "f_z" in names and any(line.startswith("meas tran f_Z find v(Z_0)") for line in lines)

@@ -1,5 +1,5 @@
 # ============================================================================
-# flow.py: sizing runs, table runs and library figures
+# flow.py: probe runs, table runs and library figures
 # ============================================================================
 
 import dataclasses
@@ -10,14 +10,8 @@ from pathlib import Path
 
 from gals12t.characterise import model, runs, tables
 from gals12t.characterise.model import CharacteriseError, cases, groups
-from gals12t.characterise.runs import Corner, Run
-
-CORNERS = (
-    Corner("tt_025C_1v80", "tt", 1.80, 25),
-    Corner("ss_100C_1v60", "ss", 1.60, 100),
-    Corner("ss_n40C_1v60", "ss", 1.60, -40),
-    Corner("ff_n40C_1v95", "ff", 1.95, -40),
-)
+from gals12t.characterise.runs import Run
+from gals12t.sizing import CORNERS
 PROBE_LOADS = (60e-15, 180e-15)          # F, loads that find the largest load
 PROBE_SETTLE = (1.5e-9, 0.06e-9 / 1e-15) # s, and s per F, each step of a probe run
 SETTLE_FACTOR = 2.5                      # settle time over the slowest response
@@ -139,7 +133,8 @@ def table_runs(cell, probe, standard):
         settle = settle_time(probe["settle"], tables.LEAST_LOAD) if probe else 1e-9
         found.append(Run(cell, cell.path_to(inputs, state),
                          loads={output: tables.LEAST_LOAD for output in cell.outputs},
-                         settle=settle, hold=runs.LEAKAGE_HOLD, tag=("leakage", inputs, state)))
+                         settle=settle, hold=runs.LEAKAGE_HOLD, finals=cell.outputs_at(inputs, state),
+                         tag=("leakage", inputs, state)))
     return found, slews, grids, column
 
 
@@ -176,13 +171,13 @@ def figures(cell, corner, found, slews, grids, column, where):
     for run, measured in leaks:
         _, inputs, state = run.tag
         power_of[(model.key(inputs), state)] = -vdd * (measured["i_pwr"] + measured["i_pb"])
-    result = {"leakage": leakage if cell.inputs else [([], power) for _, power in leakage],
+    # a cell without inputs has one state, given as the cell's figure alone
+    result = {"leakage": leakage if cell.inputs else [],
               "cell_leakage": sum(power for _, power in leakage) / max(len(leakage), 1),
               "slews": slews, "loads": grids, "max_transition": tables.MAX_TRANSITION,
               "max_capacitance": {output: grid[-1] for output, grid in grids.items()},
               "capacitance": {}, "timing": {}, "energy": {}}
     if not cell.inputs:
-        result["leakage"] = []
         return result
 
     # per event and grid point
@@ -217,6 +212,7 @@ def figures(cell, corner, found, slews, grids, column, where):
         result["capacitance"][pin] = dict(edges, mean=(edges["rise"] + edges["fall"]) / 2)
 
     # timing groups, each entry from its slowest side state
+    event_of = {(event.pin, event.edge, event.inputs, event.state): event for event, *_ in measured_at}
     for group in groups(cell):
         tables_of = {}
         for edge in group.edges():
@@ -226,7 +222,7 @@ def figures(cell, corner, found, slews, grids, column, where):
                 for k in range(tables.POINTS):
                     choices = []
                     for case in group.cases_for(edge):
-                        event = matching(case, measured_at, group.output)
+                        event = matching(case, event_of, group.output)
                         delay, transition, _ = measured_at[(event, group.output, i, k)]
                         choices.append((event, delay, transition))
                     _, delays[i][k], transitions[i][k] = tables.slowest(choices)
@@ -284,12 +280,12 @@ def check_largest(where, worst, largest):
                                 f"{tables.MAX_TRANSITION * 1e9:g} ns")
 
 
-def matching(case, measured_at, output):
-    for key in measured_at:
-        event = key[0]
-        if (event.pin, event.edge, event.inputs, event.state) == (case.pin, case.edge, case.inputs, case.state):
-            return event
-    raise CharacteriseError(f"no run for {case.pin} {case.edge} from {model.show(case.before())} to {output}")
+def matching(case, event_of, output):
+    event = event_of.get((case.pin, case.edge, case.inputs, case.state))
+    if event is None:
+        raise CharacteriseError(f"no run for {case.pin} {case.edge} from {model.show(case.before())} "
+                                f"to {output}")
+    return event
 
 
 # ----------------------------------------------------------------------------

@@ -2,7 +2,8 @@
 # liberty.py: Liberty library text of one corner
 # ============================================================================
 
-from gals12t.characterise.model import EDGES, names, statetable
+from gals12t.characterise.model import EDGES, statetable
+from gals12t.hazards.gates import variables
 
 NANO, PICO_FARAD, PICO_JOULE, NANO_WATT = 1e9, 1e12, 1e12, 1e9
 INDENT = "    "
@@ -102,18 +103,14 @@ def header(writer, corner, source):
     writer.attribute("default_operating_conditions", corner.name, quoted=True)
     for name, value in (("VPWR", corner.vdd), ("VGND", 0), ("VPB", corner.vdd), ("VNB", 0)):
         writer.line(f'voltage_map ("{name}", {number(value)});')
-    writer.open('lu_table_template ("delay_7x7")')
-    writer.attribute("variable_1", "input_net_transition")
-    writer.attribute("variable_2", "total_output_net_capacitance")
-    writer.line('index_1("1, 2, 3, 4, 5, 6, 7");')
-    writer.line('index_2("1, 2, 3, 4, 5, 6, 7");')
-    writer.close()
-    writer.open('power_lut_template ("energy_7x7")')
-    writer.attribute("variable_1", "input_transition_time")
-    writer.attribute("variable_2", "total_output_net_capacitance")
-    writer.line('index_1("1, 2, 3, 4, 5, 6, 7");')
-    writer.line('index_2("1, 2, 3, 4, 5, 6, 7");')
-    writer.close()
+    for kind, name, variable in (("lu_table_template", "delay_7x7", "input_net_transition"),
+                                 ("power_lut_template", "energy_7x7", "input_transition_time")):
+        writer.open(f'{kind} ("{name}")')
+        writer.attribute("variable_1", variable)
+        writer.attribute("variable_2", "total_output_net_capacitance")
+        writer.line('index_1("1, 2, 3, 4, 5, 6, 7");')
+        writer.line('index_2("1, 2, 3, 4, 5, 6, 7");')
+        writer.close()
 
 
 PG_PINS = (("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None),
@@ -160,7 +157,7 @@ def cell_text(writer, cell, figures):
     for pin, node in cell.outputs.items():
         writer.open(f'pin ("{pin}")')
         writer.attribute("direction", "output")
-        uses_state = cell.state in names(node)
+        uses_state = cell.state in variables(node)
         writer.attribute("state_function" if uses_state else "function", render(node), quoted=True)
         if pin in figures["max_capacitance"]:
             writer.attribute("max_capacitance", number(figures["max_capacitance"][pin] * PICO_FARAD))

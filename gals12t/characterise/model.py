@@ -113,18 +113,6 @@ class Cell:
                                 f"is not reachable")
 
 
-def names(node):
-    """Variables that a function tree reads."""
-    kind, argument = node
-    if kind == "var":
-        return {argument}
-    if kind == "const":
-        return set()
-    if kind == "not":
-        return names(argument)
-    return set().union(*(names(child) for child in argument))
-
-
 def key(inputs):
     return tuple(sorted(inputs.items()))
 

@@ -10,9 +10,9 @@ import subprocess
 from pathlib import Path
 
 from gals12t.characterise.model import CharacteriseError, show
+from gals12t.sizing import ERROR, SPICEINIT
 
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 OPTIONS = ".option num_threads=1 trtol=2 reltol=1e-4 chgtol=1e-16"
 PROBE_OPTIONS = ".option num_threads=1"   # kit defaults: a probe only sizes the grid
 PROBE_STEP = 100e-12             # s
@@ -27,20 +27,9 @@ LEAKAGE_HOLD = 100e-6            # s, hold of a leakage run
 LEAKAGE_STEP = 10e-6             # s, largest time step of a leakage run
 LEAKAGE_ABSTOL = 1e-15           # A
 
-ERROR = re.compile(r"^\s*(Error\b(?!: measure)|Fatal|ERROR)|simulation\(s\) aborted|"
-                   r"Timestep too small|no such command|Unable to find definition|"
-                   r"Could not find|unknown subckt|Too (few|many) parameters", re.I)
 FAILED = re.compile(r"^\s*Error: measure\s+(\S+)|^\s*\.?meas\w*\s+\w+\s+(\S+).*failed!", re.I)
 VALUE = re.compile(r"^([a-z_]\w*)\s*=\s*(\S+)\s*$")
 MARKER = "@@ run"
-
-
-@dataclasses.dataclass(frozen=True)
-class Corner:
-    name: str
-    section: str
-    vdd: float
-    temp: float
 
 
 @dataclasses.dataclass
@@ -106,12 +95,11 @@ def waveform(run, pin):
 
 
 def padded(points, count, vdd):
-    """PWL text of exactly count points.  ngspice keeps the tail of a longer
-    earlier vector when alter gives a shorter one, so every waveform of a
-    deck has the same length, held at its last level."""
+    """PWL text of exactly count points, held at the last level, so that
+    alter never changes the length of a source's vector within a deck."""
     last_time, last_level = points[-1]
     points = points + [(last_time + PAD * (index + 1), last_level) for index in range(count - len(points))]
-    return " ".join(f"{time:.6g} {vdd if value else 0:g}" for time, value in points)
+    return " ".join(f"{time:.9g} {vdd if value else 0:g}" for time, value in points)
 
 
 def instance(index, cell):
@@ -151,6 +139,9 @@ def measures(run, cells, vdd, step, count):
         lines.append(f"meas tran i_pwr find i(vvpwr_{index}) at={stop:.6g}")
         lines.append(f"meas tran i_pb find i(vvpb_{index}) at={stop:.6g}")
         names += ["i_pwr", "i_pb"]
+        for output in run.finals:
+            lines.append(f"meas tran f_{output} find v({output}_{index}) at={stop:.6g}")
+            names.append(f"f_{output}")
     else:
         # run a little past the window, so that a level read at its end is found
         step = run.step or step
