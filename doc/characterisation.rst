@@ -211,37 +211,44 @@ energy between the edges, which the test holds only loosely, so a factor of
 The run time was measured with ``python -m gals12t.characterise.benchmark``,
 which pins the characteriser to two cores, runs it with two workers over
 every drawn cell at the four corners, and times one model load of each
-corner on its own. Its figures on this machine are given below.
+corner on its own. The figures of its last run, on this machine with no
+other work running, are given below.
 
 ==========================================  ==========
 Figure                                      Value
 ==========================================  ==========
 Cells drawn                                 11
 Transients (probe, tables and leakage)      4,660
-Wall time on two cores                      233.5 s
-Time of all decks, summed                   465.5 s
-Model load, mean of four corners            12.5 s
-Deck time per run and transistor            3.30 ms
+Wall time on two cores                      145.3 s
+Time of all decks, summed                   287.1 s
+Model load, mean of four corners            7.65 s
+Deck time per run and transistor            2.04 ms
 ==========================================  ==========
+
+The same work took 221.4 s as the liberty stage of ``bash .ci/run`` on a
+fresh clone pinned to two cores, and 233.5 s in an earlier benchmark run
+while other work shared the machine, so the time varies by some 60 % from
+run to run here.
 
 The first release adds four cells that are not drawn yet. The benchmark
 projects each from its schematic's transistor count, the arcs of its
 planned Liberty model (architecture.md, section 7.2) and its constraint
 tables, each 3 by 3 points with 10 bisection steps and no bracketing, at the
 measured time per run and transistor and one model load per corner. The
-projection is given below.
+projection of the last run is given below.
 
 =====================  ===========  ===============  ================  ==========  =============
 Cell                   Transistors  Delay runs       Search runs       All runs    Deck time (s)
 =====================  ===========  ===============  ================  ==========  =============
-gals12t__tff_1         39           147 per corner   450 per corner    2,388       358
-gals12t__transfer_1    114          294 per corner   450 per corner    2,976       1,171
-gals12t__dffdet_1      36           196 per corner   360 per corner    2,224       315
-gals12t__dff2_1        52           98 per corner    360 per corner    1,832       365
+gals12t__tff_1         39           147 per corner   450 per corner    2,388       221
+gals12t__transfer_1    114          294 per corner   450 per corner    2,976       723
+gals12t__dffdet_1      36           196 per corner   360 per corner    2,224       194
+gals12t__dff2_1        52           98 per corner    360 per corner    1,832       225
 =====================  ===========  ===============  ================  ==========  =============
 
-With the cells drawn so far, the first release comes to about 1,340 s
-(22.3 minutes) on two cores, within the stage's 25 minutes but with little
+With the cells drawn so far, the first release comes to about 826 s (13.8
+minutes) on two cores, and the slower earlier run projected 1,338 s (22.3
+minutes). Both lie within the stage's 25 minutes, the slower one with little
 margin. The projection assumes that a run's time grows with the transistor
 count as it does from the inverter to the Rendezvous, and that a constraint
 run costs as much as a table run. The Transfer element's delay line makes

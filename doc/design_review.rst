@@ -168,12 +168,14 @@ batched ngspice runs, bracketed bisection and a 25-minute stage.
 The characteriser runs many transients in one ngspice process after one
 model load, one thread each, with a pool of processes whose size CI sets to
 two. ``python -m gals12t.characterise.benchmark`` pinned it to two cores and
-characterised the 11 drawn cells at the four corners in 233.5 s (4,660
-transients). Projected from the transistor counts of the four cells that are
-not drawn yet, with 10 bisection steps per constraint point and no
-bracketing, the first release comes to about 22.3 minutes on two cores,
-within the 25-minute stage (doc/characterisation.rst, section 6). The
-projection is measured again when the sequential cells are characterised.
+characterised the 11 drawn cells at the four corners in 145.3 s (4,660
+transients), and the liberty stage of a fresh-clone CI run on two cores took
+221.4 s. Projected from the transistor counts of the four cells that are not
+drawn yet, with 10 bisection steps per constraint point and no bracketing,
+the first release comes to 13.8 minutes on two cores, and to 22.3 minutes
+from a slower run while the machine was shared, both within the 25-minute
+stage (doc/characterisation.rst, section 6). The projection is measured
+again when the sequential cells are characterised.
 
 1.12 R12, cold slow corner
 --------------------------
