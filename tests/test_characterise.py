@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from gals12t.characterise import __main__ as command
-from gals12t.characterise import flow, liberty, model, runs, tables
+from gals12t.characterise import benchmark, flow, liberty, model, runs, tables
 from gals12t.characterise.model import CharacteriseError
 from gals12t.characterise.runs import Run
 from gals12t.sizing import Corner
@@ -391,3 +391,32 @@ def test_leakage_run_checks_the_state_it_holds():
     assert len(leakage) == 1 and leakage[0].finals == {"Z": True}
     lines, names = runs.measures(leakage[0], [rendezvous], 1.8, runs.MAX_STEP, 6)
     assert "f_z" in names and any(line.startswith("meas tran f_Z find v(Z_0)") for line in lines)
+
+
+# ----------------------------------------------------------------------------
+# Benchmark
+# ----------------------------------------------------------------------------
+
+def test_projection_scales_runs_by_transistors():
+    records = [{"deck": "probe", "runs": 44, "seconds": 20.0, "devices": 40},
+               {"deck": "gals12t__merge_1", "runs": 100, "seconds": 18.0, "devices": 10},
+               {"deck": "gals12t__rendezvous_1", "runs": 100, "seconds": 38.0, "devices": 20}]
+    load, per_device, rows = benchmark.projection(records, [8.0, 8.0], 4)
+    assert load == 8.0
+    # (18 - 8) + (38 - 8) seconds over 100 * 10 + 100 * 20 run-transistors
+    assert per_device == pytest.approx(40.0 / 3000)
+    tff = dict((row[0], row) for row in rows)["gals12t__tff_1"]
+    runs_per_corner = 3 * 49 + 5 * 9 * 10
+    assert tff[1] == 39 and tff[4] == 4 * runs_per_corner
+    assert tff[5] == pytest.approx(4 * (runs_per_corner * 39 * 40.0 / 3000 + 8.0))
+
+
+def test_projection_needs_a_table_deck():
+    with pytest.raises(CharacteriseError, match="no table deck to fit"):
+        benchmark.projection([{"deck": "probe", "runs": 44, "seconds": 20.0, "devices": 40}], [8.0], 4)
+
+
+def test_transistors_are_counted_from_the_schematic():
+    assert benchmark.devices_of("gals12t__tff_1") == 39
+    with pytest.raises(CharacteriseError, match="schematic not found"):
+        benchmark.devices_of("gals12t__nothing_1")
