@@ -115,14 +115,14 @@ def table_runs(cell, probe, standard):
     every event at the capacitance point, and every stable state held.
     The capacitance point is the standard load's column."""
     slews = tables.slews()
-    moving = [event for event in events(cell) if event.moves]
-    if moving and not probe:
+    every = events(cell)
+    if any(event.moves for event in every) and not probe:
         raise CharacteriseError(f"{cell.name}: no probe figures for a cell with timing arcs")
     grids = {output: tables.loads(standard, largest) for output, largest in probe["largest"].items()} \
         if probe else {}
     column = grids[next(iter(grids))].index(tables.rounded(standard)) if grids else None
     found = []
-    for event in events(cell):
+    for event in every:
         points = ([(i, k) for i in range(tables.POINTS) for k in range(tables.POINTS)] if event.moves
                   else [(CAPACITANCE_SLEW, column)])
         for i, k in points:
@@ -167,10 +167,7 @@ def figures(cell, corner, found, slews, grids, column, where):
     vdd = corner.vdd
     leaks = [(run, measured) for run, measured in found if run.pin is None]
     leakage = leakage_figures(cell, leaks, vdd, where)
-    power_of = {}
-    for run, measured in leaks:
-        _, inputs, state = run.tag
-        power_of[(model.key(inputs), state)] = -vdd * (measured["i_pwr"] + measured["i_pb"])
+    power_of = {(model.key(run.tag[1]), run.tag[2]): power for (run, _), (_, power) in zip(leaks, leakage)}
     # a cell without inputs has one state, given as the cell's figure alone
     result = {"leakage": leakage if cell.inputs else [],
               "cell_leakage": sum(power for _, power in leakage) / max(len(leakage), 1),
