@@ -4,7 +4,7 @@
 
 from pathlib import Path
 
-from gals12t import pcells, spice, template
+from gals12t import columns, pcells, spice, template
 from gals12t.pcells import Drawing, LayoutError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -602,4 +602,5 @@ GENERATORS = {
     "gals12t__branch_1":     branch,
     "gals12t__rendezvous_1": rendezvous,
     "gals12t__tie_1":        tie,
+    "gals12t__tff_1":        lambda folder=None: columns.generate("gals12t__tff_1", folder),
 }

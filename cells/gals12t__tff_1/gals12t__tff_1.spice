@@ -14,19 +14,19 @@ XMPTP tp tb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 XMNCB clrb CLR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMPCB clrb CLR VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 
-* n1 = !(CLR | y2 (tb | y1) | tp y1)
+* n1 = !(CLR | y2 (tb | y1) | tp y1); each chain is ordered for the layout's strips
 XMNN1C n1 CLR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMNN1Y2 n1 y2 n1_a VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMNN1TB n1_a tb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMNN1Y1A n1_a y1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMNN1TP n1 tp n1_b VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMNN1Y1B n1_b y1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMPN1C n1_p1 CLR VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-XMPN1Y2 n1_p2 y2 n1_p1 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-XMPN1TB n1_p3 tb n1_p1 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-XMPN1Y1A n1_p2 y1 n1_p3 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-XMPN1TP n1 tp n1_p2 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-XMPN1Y1B n1 y1 n1_p2 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XMNN1Y1B n1 y1 n1_b VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMNN1TP n1_b tp VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMPN1TP n1 tp n1_p1 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XMPN1Y1B n1 y1 n1_p1 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XMPN1C n1_p1 CLR n1_p2 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XMPN1Y2 n1_p2 y2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XMPN1TB n1_p2 tb n1_p3 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XMPN1Y1A n1_p3 y1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 
 * y1 and its complement
 XMNY1 y1 n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
