@@ -8,7 +8,7 @@ from collections import defaultdict
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from gals12t.characterise import model, runs, tables
+from gals12t.characterise import constraints, model, runs, tables
 from gals12t.characterise.model import CharacteriseError, cases, groups
 from gals12t.characterise.runs import Run
 from gals12t.sizing import CORNERS
@@ -50,7 +50,7 @@ def event_run(cell, event, slew, loads, settle, tag):
     path = event.path(cell)
     before = path[-1]
     after = dict(before, **{event.pin: event.edge == "rise"})
-    state_after = cell.settle(after, event.state) if cell.state else None
+    state_after = cell.after(before, event.pin, event.state)
     return Run(cell, path, event.pin, event.edge, slew, dict(loads), settle,
                moves=dict(event.moves), levels=cell.outputs_at(before, event.state),
                finals=cell.outputs_at(after, state_after), tag=tag)
@@ -185,7 +185,7 @@ def figures(cell, corner, found, slews, grids, column, where):
             continue
         event, i, k = run.tag
         after = dict(dict(event.inputs), **{event.pin: event.edge == "rise"})
-        state_after = cell.settle(after, event.state) if cell.state else None
+        state_after = cell.after(dict(event.inputs), event.pin, event.state)
         window = run.stop - run.start
         energy = supply_energy(measured, vdd) - power_of[(model.key(after), state_after)] * window
         for output, edge in event.moves:
@@ -341,6 +341,16 @@ def table_job(corner, group, probes, standard, netlists, folder):
     return done, time.monotonic() - started
 
 
+def constraint_job(corner, cell, probe, netlist, folder):
+    """Recovery, removal and pulse width tables of one ff cell."""
+    started = time.monotonic()
+    if not probe:
+        raise CharacteriseError(f"{cell.name}: no probe figures for a cell with constraints")
+    window = settle_time(probe["settle"], tables.LEAST_LOAD)
+    found, boundaries, count = constraints.characterise(corner, cell, netlist, folder, window, window)
+    return found, boundaries, count, time.monotonic() - started
+
+
 def groups_of(cells, limit=GROUP_DEVICES):
     """Cells packed into decks, the largest first; a cell over the limit
     has a deck of its own."""
@@ -370,7 +380,7 @@ def characterise(cells, corners, extracted, out, standard, jobs, report=print):
         probes = {pool.submit(probe_job, corner, logic, [netlist[cell.name] for cell in logic],
                               out / corner.name / "probe"): corner
                   for corner in corners}
-        work = {}
+        work, searches = {}, {}
         for future in as_completed(probes):
             corner = probes[future]
             probed, number, seconds = future.result()
@@ -378,10 +388,24 @@ def characterise(cells, corners, extracted, out, standard, jobs, report=print):
             records.append({"deck": "probe", "corner": corner.name, "runs": number, "seconds": seconds,
                             "devices": sum(cell.devices for cell in logic)})
             report(f"characterise {'probe':24} {corner.name:14} {number:5} runs {seconds:7.1f} s")
+            for cell in cells:
+                if constraints.races(cell):
+                    folder = out / corner.name / f"{cell.name.split('__')[-1]}_constraints"
+                    searches[pool.submit(constraint_job, corner, cell, probed.get(cell.name),
+                                         netlist[cell.name], folder)] = (corner, cell)
             for group in packed:
                 folder = out / corner.name / "_".join(cell.name.split("__")[-1] for cell in group)
                 work[pool.submit(table_job, corner, group, probed, standard,
                                  [netlist[cell.name] for cell in group], folder)] = corner
+        found = {}
+        for future in as_completed(searches):
+            corner, cell = searches[future]
+            tables_of, _, number, seconds = future.result()
+            found[(corner.name, cell.name)] = tables_of
+            count += number
+            records.append({"deck": f"{cell.name} constraints", "corner": corner.name, "runs": number,
+                            "seconds": seconds, "devices": cell.devices})
+            report(f"characterise {cell.name + ' constraints':24} {corner.name:14} {number:5} runs {seconds:7.1f} s")
         for future in as_completed(work):
             corner = work[future]
             done, seconds = future.result()
@@ -389,7 +413,8 @@ def characterise(cells, corners, extracted, out, standard, jobs, report=print):
                             "runs": sum(number for _, number in done.values()),
                             "devices": sum(cell.devices for cell in cells if cell.name in done)})
             for name, (result, number) in done.items():
-                results[corner.name][name] = result
+                results[corner.name][name] = dict(result, constraints=found.get((corner.name, name), {}),
+                                                  constraint_slews=list(constraints.SLEWS))
                 count += number
                 report(f"characterise {name:24} {corner.name:14} {number:5} runs {seconds:7.1f} s")
     return results, count, time.monotonic() - started, records

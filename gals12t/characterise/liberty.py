@@ -55,6 +55,18 @@ class Writer:
         self.depth -= 1
         self.line("}")
 
+    def constraint(self, kind, template, index_1, index_2, values):
+        """A constraint table in ns, indexed by slews in ns."""
+        self.open(f'{kind} ("{template}")')
+        self.line(f"index_1({index_text(index_1, NANO)});")
+        if index_2 is None:
+            self.line(f"values({index_text(values, NANO)});")
+        else:
+            self.line(f"index_2({index_text(index_2, NANO)});")
+            rows = [index_text(row, NANO) for row in values]
+            self.line("values(" + (", \\\n" + INDENT * (self.depth + 1)).join(rows) + ");")
+        self.close()
+
     def table(self, kind, template, index_1, index_2, values, scale):
         self.open(f'{kind} ("{template}")')
         self.line(f"index_1({index_text(index_1, NANO)});")
@@ -68,7 +80,11 @@ class Writer:
         self.close()
 
 
-def header(writer, corner, source):
+CONSTRAINT_TEMPLATES = (("vio_3_3_1", ("related_pin_transition", "constrained_pin_transition")),
+                        ("constraint_3_0_1", ("related_pin_transition",)))
+
+
+def header(writer, corner, source, constraints=False):
     writer.open(f'library ("gals12t__{corner.name}")')
     writer.line(f"/* {source} */")
     for name, value in (("technology", '("cmos")'),):
@@ -111,6 +127,15 @@ def header(writer, corner, source):
         writer.line('index_1("1, 2, 3, 4, 5, 6, 7");')
         writer.line('index_2("1, 2, 3, 4, 5, 6, 7");')
         writer.close()
+    # only a library with constraints has their templates, so that the
+    # other libraries keep their text
+    for name, variables_of in CONSTRAINT_TEMPLATES if constraints else ():
+        writer.open(f'lu_table_template ("{name}")')
+        for number_of, variable in enumerate(variables_of, 1):
+            writer.attribute(f"variable_{number_of}", variable)
+        for number_of in range(1, len(variables_of) + 1):
+            writer.line(f'index_{number_of}("1, 2, 3");')
+        writer.close()
 
 
 PG_PINS = (("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None),
@@ -142,10 +167,19 @@ def cell_text(writer, cell, figures):
                 writer.attribute("when", condition(values), quoted=True)
             writer.close()
         writer.attribute("cell_leakage_power", number(figures["cell_leakage"] * NANO_WATT))
+    if cell.flip_flop:
+        writer.open(f'ff ("{cell.state}","{cell.complement}")')
+        if cell.clear:
+            writer.attribute("clear", cell.clear, quoted=True)
+        writer.attribute("clocked_on", cell.clock, quoted=True)
+        writer.attribute("next_state", render(cell.next_state), quoted=True)
+        writer.close()
     pg_pins(writer)
     for pin in cell.inputs:
         capacitance = figures["capacitance"][pin]
         writer.open(f'pin ("{pin}")')
+        if pin == cell.clock:
+            writer.attribute("clock", "true", quoted=True)
         writer.attribute("direction", "input")
         writer.attribute("capacitance", number(capacitance["mean"] * PICO_FARAD))
         writer.attribute("rise_capacitance", number(capacitance["rise"] * PICO_FARAD))
@@ -153,11 +187,13 @@ def cell_text(writer, cell, figures):
         writer.attribute("max_transition", number(figures["max_transition"] * NANO))
         writer.attribute("related_ground_pin", "VGND", quoted=True)
         writer.attribute("related_power_pin", "VPWR", quoted=True)
+        for kind, related, tables in figures.get("constraints", {}).get(pin, []):
+            constraint_text(writer, cell, kind, related, tables, figures["constraint_slews"])
         writer.close()
     for pin, node in cell.outputs.items():
         writer.open(f'pin ("{pin}")')
         writer.attribute("direction", "output")
-        uses_state = cell.state in variables(node)
+        uses_state = cell.state in variables(node) and not cell.flip_flop
         writer.attribute("state_function" if uses_state else "function", render(node), quoted=True)
         if pin in figures["max_capacitance"]:
             writer.attribute("max_capacitance", number(figures["max_capacitance"][pin] * PICO_FARAD))
@@ -184,7 +220,7 @@ def cell_text(writer, cell, figures):
                     writer.table(f"{edge}_transition", "delay_7x7", slews, loads, transitions, NANO)
             writer.close()
         writer.close()
-    if cell.state:
+    if cell.state and not cell.flip_flop:
         writer.open(f'pin ("{cell.state}")')
         writer.attribute("direction", "internal")
         writer.attribute("internal_node", cell.state, quoted=True)
@@ -197,9 +233,26 @@ def cell_text(writer, cell, figures):
     writer.close()
 
 
+def constraint_text(writer, cell, kind, related, tables, slews):
+    """One recovery, removal or pulse width group of an input pin."""
+    writer.open("timing ()")
+    writer.attribute("related_pin", related, quoted=True)
+    if kind == "min_pulse_width":
+        writer.attribute("related_output_pin", next(iter(cell.outputs)), quoted=True)
+    writer.attribute("timing_type", kind)
+    for edge in EDGES:
+        if edge not in tables:
+            continue
+        if kind == "min_pulse_width":
+            writer.constraint(f"{edge}_constraint", "constraint_3_0_1", slews, None, tables[edge])
+        else:
+            writer.constraint(f"{edge}_constraint", "vio_3_3_1", slews, slews, tables[edge])
+    writer.close()
+
+
 def library(corner, cells, figures, source):
     writer = Writer()
-    header(writer, corner, source)
+    header(writer, corner, source, any(figures[cell.name].get("constraints") for cell in cells))
     for cell in cells:
         cell_text(writer, cell, figures[cell.name])
     writer.close()

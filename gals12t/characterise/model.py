@@ -34,11 +34,17 @@ class Cell:
     outputs: dict                # pin -> parsed function
     texts: dict                  # pin -> function as written
     area: float                  # um2
-    state: str = None            # internal node of a statetable cell
+    state: str = None            # internal node of a statetable or ff cell
     next_state: tuple = None
     next_text: str = None
     clear: str = None            # input that forces the state to 0
     devices: int = 0
+    clock: str = None            # input whose rising edge loads an ff
+    complement: str = None       # second node of an ff group
+
+    @property
+    def flip_flop(self):
+        return self.clock is not None
 
     @property
     def logic(self):
@@ -56,6 +62,8 @@ class Cell:
         """State after the inputs have been held, from a starting state."""
         if not self.state:
             return None
+        if self.flip_flop:
+            return False if self.clear and inputs[self.clear] else state
         values = dict(inputs, **{self.state: state})
         for _ in range(4):
             following = self.next_of(values)
@@ -64,6 +72,32 @@ class Cell:
             values[self.state] = following
         raise CharacteriseError(f"{self.name}: the state does not settle at "
                                 f"{show(inputs)} from {self.state}={int(state)}")
+
+    def after(self, inputs, pin, state=None):
+        """State after one input edge from a stable state."""
+        following = dict(inputs, **{pin: not inputs[pin]})
+        if not self.state:
+            return None
+        if not self.flip_flop:
+            return self.settle(following, state)
+        if self.clear and following[self.clear]:
+            return False
+        if pin == self.clock and following[pin]:
+            return self.next_of(dict(inputs, **{self.state: state}))
+        return state
+
+    def forced(self):
+        """Input vectors that leave the state one choice."""
+        found = []
+        for start, _ in self.stable_states():
+            if self.flip_flop:
+                if self.clear and start[self.clear]:
+                    found.append((start, False))
+                continue
+            low, high = self.settle(start, False), self.settle(start, True)
+            if low == high and (start, low) not in found:
+                found.append((start, low))
+        return found
 
     def outputs_at(self, inputs, state=None):
         values = dict(inputs)
@@ -79,6 +113,10 @@ class Cell:
             if not self.state:
                 found.append((inputs, None))
                 continue
+            if self.flip_flop:
+                cleared = self.clear and inputs[self.clear]
+                found += [(inputs, state) for state in ((False,) if cleared else (False, True))]
+                continue
             for state in (False, True):
                 if self.next_of(dict(inputs, **{self.state: state})) == state:
                     found.append((inputs, state))
@@ -89,11 +127,7 @@ class Cell:
         one input change at a time; the last vector is the target's."""
         if not self.state:
             return [inputs]
-        forced = []
-        for start, _ in self.stable_states():
-            low, high = self.settle(start, False), self.settle(start, True)
-            if low == high:
-                forced.append((start, low))
+        forced = self.forced()
         if not forced:
             raise CharacteriseError(f"{self.name}: no input vector forces the state {self.state}")
         target = (key(inputs), state)
@@ -105,7 +139,7 @@ class Cell:
                 return path
             for pin in self.inputs:
                 following = dict(current, **{pin: not current[pin]})
-                settled = self.settle(following, held)
+                settled = self.after(current, pin, held)
                 if (key(following), settled) not in seen:
                     seen.add((key(following), settled))
                     queue.append((following, settled, path + [following]))
@@ -179,9 +213,11 @@ def read(name, netlist, lef, description=None):
                 data = tomllib.loads(description.read_text())
             except tomllib.TOMLDecodeError as error:
                 raise CharacteriseError(f"{description}: {error}") from None
-            unknown = set(data) - {"outputs", "state"}
+            unknown = set(data) - {"outputs", "state", "ff"}
             if unknown:
                 raise CharacteriseError(f"{description}: unknown table {', '.join(sorted(unknown))}")
+            if "state" in data and "ff" in data:
+                raise CharacteriseError(f"{description}: a cell has a [state] or an [ff], not both")
     texts = data.get("outputs", {})
     if not texts:
         if signals:
@@ -206,6 +242,26 @@ def read(name, netlist, lef, description=None):
         cell.clear = state.get("clear")
         if cell.clear is not None and cell.clear not in inputs:
             raise CharacteriseError(f"{name}: clear pin {cell.clear} is not an input")
+    flop = data.get("ff", {})
+    if flop:
+        keys = {"node", "complement", "clocked_on", "next_state", "clear"}
+        unknown = set(flop) - keys
+        if unknown or keys - {"clear"} - set(flop):
+            raise CharacteriseError(f"{description}: [ff] takes node, complement, clocked_on, next_state "
+                                    f"and clear")
+        cell.state, cell.complement, cell.clock = flop["node"], flop["complement"], flop["clocked_on"]
+        cell.next_text = flop["next_state"]
+        for node in (cell.state, cell.complement):
+            if node in signals:
+                raise CharacteriseError(f"{name}: ff node {node} is also a port")
+        if cell.clock not in inputs:
+            raise CharacteriseError(f"{name}: clock pin {cell.clock} is not an input")
+        cell.next_state = parse(cell.next_text, cell.variables(), f"next state {cell.state}", name)
+        cell.clear = flop.get("clear")
+        if cell.clear is not None and cell.clear not in inputs:
+            raise CharacteriseError(f"{name}: clear pin {cell.clear} is not an input")
+        if cell.clear == cell.clock:
+            raise CharacteriseError(f"{name}: {cell.clock} is both the clock and the clear")
     for pin, text in texts.items():
         cell.outputs[pin] = parse(text, cell.variables(), f"output {pin}", name)
     if cell.clear:
@@ -253,7 +309,7 @@ class Group:
     pin: str
     output: str
     sense: str
-    kind: str                    # combinational or clear
+    kind: str                    # combinational, clear or rising_edge
     cases: list
 
     def edges(self):
@@ -271,7 +327,7 @@ def cases(cell):
         for pin in cell.inputs:
             edge = "fall" if inputs[pin] else "rise"
             following = dict(inputs, **{pin: not inputs[pin]})
-            settled = cell.settle(following, state) if cell.state else None
+            settled = cell.after(inputs, pin, state)
             after = cell.outputs_at(following, settled)
             moved = [output for output in cell.outputs if before[output] != after[output]]
             for output in moved:
@@ -290,6 +346,14 @@ def groups(cell):
     for output in cell.outputs:
         for pin in cell.inputs:
             mine = [case for case in found if case.output == output and case.pin == pin]
+            if cell.clock == pin:
+                loading = [case for case in mine if case.edge == "rise"]
+                if len(loading) != len(mine):
+                    raise CharacteriseError(f"{cell.name}: a falling {pin} moves {output}, which an ff "
+                                            f"clocked on the rising edge does not")
+                if loading:
+                    result.append(Group(pin, output, "non_unate", "rising_edge", loading))
+                continue
             if cell.clear == pin:
                 clearing = [case for case in mine if case.edge == "rise" and case.out_edge == "fall"]
                 if clearing:

@@ -1,0 +1,451 @@
+# ============================================================================
+# constraints.py: recovery, removal and pulse width by bisection
+# ============================================================================
+
+import dataclasses
+import math
+import os
+import re
+import subprocess
+import time
+from pathlib import Path
+
+from gals12t.characterise import runs, tables
+from gals12t.characterise.model import CharacteriseError, show
+from gals12t.sizing import ERROR, SPICEINIT
+
+SLEWS = (0.01e-9, 0.5e-9, 1.5e-9)    # s, index of every constraint table
+RESOLUTION = 1e-12               # s, bracket width at which a bisection stops
+RESOLUTION_SHARE = 0.01          # the same as a share of the gap, where larger
+BISECTION = 10                   # most bisection steps of one search
+WIDENINGS = 6                    # most moves of a bracket that holds no boundary
+SPAN = 5e-9                      # s, no boundary is sought past this gap
+FIRST_WIDTH = 0.512e-9           # s, half width of a chain's first bracket
+NEAR_WIDTH = 8e-12               # s, half width of a bracket from neighbouring results
+SLEW_SHARE = 0.25                # bracket growth per second of ramp change
+SIBLING_SHARE = 0.05             # bracket growth per second of a sibling's width
+MARGIN = 2e-12                   # s, least margin over a boundary
+MARGIN_SHARE = 0.02              # margin as a share of the boundary
+LEVEL = 0.1                      # share of the supply within which Q must end
+GLITCH = 0.5                     # share of the supply that a standing Q never crosses
+SHORTEST = 1e-12                 # s, narrowest pulse tried
+FIRST_GUESS = {"recovery": 0.0, "removal": 0.0, "pulse": 0.3e-9}
+MARKER = "@@ trial"
+
+
+# ----------------------------------------------------------------------------
+# Races
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Race:
+    """Two input edges from one stable state whose order or spacing decides
+    the outputs; the gap runs from the first edge's 50% point to the
+    second's, and the cell passes when it ends as the first-then-second
+    order says."""
+    kind: str                    # recovery, removal or pulse
+    pin: str                     # constrained pin of the Liberty group
+    related: str
+    edge: str                    # edge of pin that the table constrains
+    first: tuple                 # (pin, edge)
+    second: tuple
+    inputs: tuple                # stable state before the first edge
+    state: bool
+    expected: tuple              # (output, level) after both edges
+    stands: bool                 # outputs never move on the passing side
+
+    def describe(self):
+        return (f"{self.kind} of {self.pin} {self.edge} to {self.related}: {self.first[0]} {self.first[1]} "
+                f"then {self.second[0]} {self.second[1]} from {show(dict(self.inputs))} IQ={int(self.state)}")
+
+
+def sequence(cell, inputs, state, edges):
+    """Outputs at the start, after each edge in turn, and the final state."""
+    shown = [cell.outputs_at(inputs, state)]
+    for pin, edge in edges:
+        if inputs[pin] == (edge == "rise"):
+            raise CharacteriseError(f"{cell.name}: {pin} is already {int(inputs[pin])} before its {edge}")
+        state = cell.after(inputs, pin, state)
+        inputs = dict(inputs, **{pin: edge == "rise"})
+        shown.append(cell.outputs_at(inputs, state))
+    return shown, state
+
+
+def race(cell, kind, pin, related, edge, first, second, inputs, state):
+    shown, _ = sequence(cell, inputs, state, [first, second])
+    # too short a pulse leaves the cell as it was
+    other = [shown[0]] if kind == "pulse" else sequence(cell, inputs, state, [second, first])[0]
+    if shown[-1] == other[-1]:
+        return None
+    stands = all(outputs == shown[0] for outputs in shown)
+    return Race(kind, pin, related, edge, first, second, tuple(inputs.items()), state,
+                tuple(shown[-1].items()), stands)
+
+
+def races(cell):
+    """Races of an ff with an active-high clear: recovery and removal of
+    the clear's fall against the clock's rise, and the pulse widths of
+    the clock high and low and of the clear high."""
+    if not cell.flip_flop:
+        return []
+    clock, clear, found = cell.clock, cell.clear, []
+    for inputs, state in cell.stable_states():
+        if clear and inputs[clear] and not inputs[clock]:
+            for kind, order in (("recovery", [(clear, "fall"), (clock, "rise")]),
+                                ("removal", [(clock, "rise"), (clear, "fall")])):
+                found.append(race(cell, kind, clear, clock, "fall", *order, inputs, state))
+        if clear and inputs[clear]:
+            continue
+        edge = "fall" if inputs[clock] else "rise"
+        found.append(race(cell, "pulse", clock, clock, edge, (clock, edge), (clock, "rise" if edge == "fall" else "fall"),
+                          inputs, state))
+        if clear:
+            found.append(race(cell, "pulse", clear, clear, "rise", (clear, "rise"), (clear, "fall"), inputs, state))
+    return [entry for entry in found if entry is not None]
+
+
+# ----------------------------------------------------------------------------
+# Trials
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Trial:
+    """One transient of a race at one gap and pair of slews."""
+    race: Race
+    path: list                   # input vectors to the stable state
+    gap: float                   # s, between the two 50% points
+    slews: tuple                 # s, 20% to 80% of the first and second edge
+    settle: float                # s, time given to each step of the path
+    window: float                # s, from the end of the last ramp to the reading
+
+    @property
+    def ramps(self):
+        return tuple(slew / runs.SLEW_SPAN for slew in self.slews)
+
+    @property
+    def anchor(self):
+        return runs.START + (len(self.path) - 1) * self.settle
+
+    def centres(self):
+        first, second = self.ramps
+        centre = self.anchor + max(first / 2, second / 2 - self.gap)
+        return centre, centre + self.gap
+
+    @property
+    def reading(self):
+        (first, second), ramps = self.centres(), self.ramps
+        return max(first + ramps[0] / 2, second + ramps[1] / 2) + self.window
+
+    def edges(self, pin):
+        """(start, length, +1 or -1) of every ramp of one input."""
+        found = []
+        for step, vector in enumerate(self.path[1:], 1):
+            if vector[pin] != self.path[step - 1][pin]:
+                found.append((runs.START + (step - 1) * self.settle, runs.EDGE, 1 if vector[pin] else -1))
+        for (name, edge), centre, ramp in zip((self.race.first, self.race.second), self.centres(), self.ramps):
+            if name == pin:
+                found.append((centre - ramp / 2, ramp, 1 if edge == "rise" else -1))
+        return found
+
+    def waveform(self, pin):
+        """(time, share of the supply) of one input: the ramps are added and
+        clipped to the rails, so a pulse narrower than its ramps is a
+        triangle, as a real driver gives."""
+        level = 1.0 if self.path[0][pin] else 0.0
+        edges = self.edges(pin)
+        moments = sorted({0.0} | {start for start, _, _ in edges} | {start + length for start, length, _ in edges})
+        points = []
+        for moment in moments:
+            share = level + sum(sign * min(max((moment - start) / length, 0.0), 1.0) for start, length, sign in edges)
+            points.append((moment, min(max(share, 0.0), 1.0)))
+        return points
+
+
+def padded(points, count, vdd):
+    if len(points) > count:
+        raise CharacteriseError(f"a waveform of {len(points)} points does not fit {count}")
+    last_time, last_share = points[-1]
+    points = points + [(last_time + runs.PAD * (index + 1), last_share) for index in range(count - len(points))]
+    return " ".join(f"{moment:.9g} {share * vdd:.6g}" for moment, share in points)
+
+
+def control(trial, cell, vdd, count, step):
+    """Lines of one trial and the names that it prints."""
+    lines = [f"alter @v{pin}_0[pwl] = [ {padded(trial.waveform(pin), count, vdd)} ]" for pin in cell.inputs]
+    lines += [f"alter c{pin}_0 = {tables.LEAST_LOAD:.6g}" for pin in cell.outputs]
+    reading = trial.reading
+    lines.append(f"tran {step:.3g} {reading + step:.6g} 0 {step:.3g}")
+    names = []
+    for output in cell.outputs:
+        node, key = f"{output}_0", output.lower()
+        lines.append(f"meas tran f_{key} find v({node}) at={reading:.6g}")
+        lines.append(f"meas tran hi_{key} max v({node}) from={trial.anchor:.6g} to={reading:.6g}")
+        lines.append(f"meas tran lo_{key} min v({node}) from={trial.anchor:.6g} to={reading:.6g}")
+        names += [f"f_{key}", f"hi_{key}", f"lo_{key}"]
+    lines += ["print " + " ".join(names), "destroy all"]
+    return lines, names
+
+
+def verdict(trial, values, vdd):
+    """Whether the outputs end within LEVEL of the supply of their expected
+    rails at the reading, and, where they should stand still, never cross
+    half the supply."""
+    passed = True
+    for output, level in trial.race.expected:
+        key = output.lower()
+        rail = vdd if level else 0.0
+        passed &= abs(values[f"f_{key}"] - rail) <= LEVEL * vdd
+        if trial.race.stands:
+            worst = values[f"lo_{key}"] if level else values[f"hi_{key}"]
+            passed &= abs(worst - rail) < GLITCH * vdd
+    return passed
+
+
+# ----------------------------------------------------------------------------
+# ngspice session
+# ----------------------------------------------------------------------------
+
+class Session:
+    """One ngspice process in pipe mode: the models are read once, and each
+    trial alters the sources and runs its transient."""
+
+    def __init__(self, corner, cell, netlist, folder, count, step=runs.MAX_STEP):
+        self.corner, self.cell, self.count, self.step = corner, cell, count, step
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
+        lines = [f"* constraint searches of {cell.name} at {corner.name}, written by python -m gals12t.characterise",
+                 *runs.header(corner, [netlist]), *runs.circuit([cell], corner.vdd, count), ".end"]
+        (self.folder / "deck.sp").write_text("\n".join(lines) + "\n")
+        self.log = open(self.folder / "ngspice.log", "w")
+        environment = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder.resolve()), OMP_NUM_THREADS="1")
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=self.folder, env=environment,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                            stderr=subprocess.STDOUT, text=True, bufsize=1)
+        except FileNotFoundError:
+            self.log.close()
+            raise CharacteriseError("ngspice is not on PATH") from None
+        self.number = 0
+        self.exchange([], "loaded")
+
+    def exchange(self, lines, what):
+        """Send lines and read up to the marker that follows them."""
+        marker = f"{MARKER} {self.number}"
+        self.number += 1
+        try:
+            self.process.stdin.write("\n".join(lines + [f"echo {marker}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            pass
+        received = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                return received
+            received.append(line)
+        self.log.flush()
+        tail = " | ".join(line.strip() for line in received[-3:])
+        raise CharacteriseError(f"{self.folder / 'ngspice.log'}: ngspice ended during {what}: {tail}")
+
+    def run(self, trial):
+        lines, names = control(trial, self.cell, self.corner.vdd, self.count, self.step)
+        where = f"{self.folder / 'ngspice.log'}: {trial.race.describe()}, gap {trial.gap * 1e12:.4g} ps"
+        values, failed = {}, set()
+        for line in self.exchange(lines, where):
+            text = re.sub(r"^ngspice \d+ -> ", "", line.strip())
+            match = runs.FAILED.match(text)
+            if match:
+                failed.add((match.group(1) or match.group(2)).lower())
+                continue
+            if ERROR.search(text):
+                raise CharacteriseError(f"{where}: ngspice error: {text[:160]}")
+            match = runs.VALUE.match(text)
+            if match and match.group(1) in names:
+                try:
+                    values[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    raise CharacteriseError(f"{where}: measurement {match.group(1)} is garbled: "
+                                            f"{text[:80]!r}") from None
+        for name in names:
+            if name in failed or name not in values or not math.isfinite(values[name]):
+                raise CharacteriseError(f"{where}: measurement {name} is missing or failed")
+        return verdict(trial, values, self.corner.vdd)
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            for line in self.process.stdout:
+                self.log.write(line)
+            self.process.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        if self.process.poll() is None and exception[0] is not None:
+            self.process.kill()
+            self.process.wait()
+        self.close()
+
+
+# ----------------------------------------------------------------------------
+# Bisection
+# ----------------------------------------------------------------------------
+
+def boundary(passes, guess, width, floor=-SPAN, ceiling=SPAN, what="search"):
+    """Least passing gap, as (passing gap, failing gap, trials): the
+    bracket about the guess is checked at both ends and moved outwards,
+    doubling, until one end fails and the other passes, then halved."""
+    low, high = max(guess - width, floor), min(guess + width, ceiling)
+    if not low < high:
+        raise CharacteriseError(f"{what}: bracket {low * 1e12:.4g} to {high * 1e12:.4g} ps is empty")
+    low_passes, high_passes = passes(low), passes(high)
+    count = 2
+    if low_passes and not high_passes:
+        raise CharacteriseError(f"{what}: passes at {low * 1e12:.4g} ps and fails at {high * 1e12:.4g} ps, "
+                                f"so the bracket is the wrong way round")
+    moves = 0
+    while low_passes or not high_passes:
+        moves += 1
+        if moves > WIDENINGS or (low_passes and low <= floor) or (not high_passes and high >= ceiling):
+            side = "passes" if low_passes else "fails"
+            raise CharacteriseError(f"{what}: no boundary found, every gap {side} from {low * 1e12:.4g} to "
+                                    f"{high * 1e12:.4g} ps")
+        width *= 2
+        if low_passes:
+            high, low = low, max(low - width, floor)
+            low_passes = passes(low)
+        else:
+            low, high = high, min(high + width, ceiling)
+            high_passes = passes(high)
+        count += 1
+    for _ in range(BISECTION):
+        if high - low <= max(RESOLUTION, RESOLUTION_SHARE * abs(high)):
+            break
+        middle = (low + high) / 2
+        if passes(middle):
+            high = middle
+        else:
+            low = middle
+        count += 1
+    return high, low, count
+
+
+def margined(gap):
+    return gap + max(MARGIN, MARGIN_SHARE * abs(gap))
+
+
+def guess_of(found, point, ramps, kind):
+    """A guess and half width for one grid point from the points already
+    found: a plane through three neighbours, else the nearest one."""
+    i, k = point
+    near = NEAR_WIDTH
+    if (i - 1, k) in found and (i, k - 1) in found and (i - 1, k - 1) in found:
+        return found[(i - 1, k)] + found[(i, k - 1)] - found[(i - 1, k - 1)], near
+    for other in ((i - 1, k), (i, k - 1)):
+        if other in found:
+            change = sum(abs(a - b) for a, b in zip(ramps(point), ramps(other)))
+            return found[other], near + SLEW_SHARE * change
+    return FIRST_GUESS[kind], FIRST_WIDTH
+
+
+def search_grid(run, kind, points, ramps, floor, what, hint=None):
+    """Boundaries over a grid of points, each bracketed from its
+    neighbours or from a hint(point) of (guess, half width); run(point,
+    gap) is one trial."""
+    found, count = {}, 0
+    for point in points:
+        guess, width = hint(point) if hint else guess_of(found, point, ramps, kind)
+        gap, _, trials = boundary(lambda gap: run(point, gap), guess, width, floor=floor,
+                                  what=f"{what} at slews {point}")
+        found[point] = gap
+        count += trials
+    return found, count
+
+
+# ----------------------------------------------------------------------------
+# Tables of one cell at one corner
+# ----------------------------------------------------------------------------
+
+def count_of(cell, every):
+    longest = max(len(cell.path_to(dict(entry.inputs), entry.state)) for entry in every)
+    return 2 * longest + 8
+
+
+def characterise(corner, cell, netlist, folder, settle, window, step=runs.MAX_STEP):
+    """Constraint tables of an ff cell: {pin: [(timing_type, related pin,
+    {edge: values})]}, with the searched boundaries and the trial count."""
+    every = races(cell)
+    if not every:
+        return {}, {}, 0
+    slews = list(SLEWS)
+    ramps = [slew / runs.SLEW_SPAN for slew in slews]
+    found, boundaries, count = {}, {}, 0
+    searched = {}
+    with Session(corner, cell, netlist, folder, count_of(cell, every), step) as session:
+        for entry in every:
+            path = cell.path_to(dict(entry.inputs), entry.state)
+            what = f"{cell.name} at {corner.name}: {entry.describe()}"
+            hint = None
+            # The removal's passing side is the recovery's failing side, so
+            # its boundary lies at the opposite gap; a pulse from another
+            # state is bracketed from the first state's widths.
+            mirror = searched.get((entry.second, entry.first, entry.inputs, entry.state))
+            sibling = searched.get((entry.kind, entry.first, entry.second))
+            if mirror:
+                hint = lambda point, mirror=mirror: (-mirror[point], NEAR_WIDTH)
+            elif sibling and entry.kind == "pulse":
+                hint = lambda point, sibling=sibling: (sibling[point], NEAR_WIDTH + SIBLING_SHARE * sibling[point])
+            if entry.kind == "pulse":
+                points = [(i, 0) for i in range(len(slews))]
+
+                def run(point, gap, entry=entry, path=path):
+                    slew = slews[point[0]]
+                    return session.run(Trial(entry, path, gap, (slew, slew), settle, window))
+
+                result, trials = search_grid(run, "pulse", points, lambda point: (ramps[point[0]],),
+                                             SHORTEST, what, hint)
+                values = [margined(result[(i, 0)]) for i in range(len(slews))]
+            else:
+                points = [(i, k) for i in range(len(slews)) for k in range(len(slews))]
+
+                def run(point, gap, entry=entry, path=path):
+                    related, constrained = slews[point[0]], slews[point[1]]
+                    pair = (constrained, related) if entry.first[0] == entry.pin else (related, constrained)
+                    return session.run(Trial(entry, path, gap, pair, settle, window))
+
+                result, trials = search_grid(run, entry.kind, points,
+                                             lambda point: (ramps[point[0]], ramps[point[1]]), -SPAN, what, hint)
+                values = [[margined(result[(i, k)]) for k in range(len(slews))] for i in range(len(slews))]
+            count += trials
+            searched[(entry.first, entry.second, entry.inputs, entry.state)] = result
+            searched.setdefault((entry.kind, entry.first, entry.second), result)
+            boundaries.setdefault((entry.kind, entry.pin, entry.edge), []).append((entry, result))
+            key = (entry.pin, timing_type(entry), entry.related)
+            tables_of = found.setdefault(key, {})
+            tables_of[entry.edge] = greatest(tables_of.get(entry.edge), values)
+    constraints = {}
+    for (pin, kind, related), tables_of in found.items():
+        constraints.setdefault(pin, []).append((kind, related, tables_of))
+    return constraints, boundaries, count
+
+
+def timing_type(entry):
+    return "min_pulse_width" if entry.kind == "pulse" else f"{entry.kind}_rising"
+
+
+def greatest(first, second):
+    """Entry by entry the larger of two tables, of one or two dimensions."""
+    if first is None:
+        return second
+    if len(first) != len(second):
+        raise CharacteriseError("constraint tables of one group differ in size")
+    if isinstance(first[0], list):
+        return [greatest(row, other) for row, other in zip(first, second)]
+    return [max(a, b) for a, b in zip(first, second)]
