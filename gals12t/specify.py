@@ -56,25 +56,51 @@ def delay(group):
     return table.at(table.index_1[SLEW_POSITION], STANDARD_LOAD)
 
 
+CLOCKED = {"rising_edge": "posedge", "falling_edge": "negedge"}
+ASYNCHRONOUS = {"clear": ("fall", "1'b0"), "preset": ("rise", "1'b1")}
+CONSTRAINT = re.compile(r"setup|hold|recovery|removal|min_pulse_width|minimum_period|skew|nochange|non_seq")
+
+
+def head(related, output, kinds, senses):
+    """The path's left side and the output edges that it carries: an edge
+    path where every group of the pair is one clocked or one asynchronous
+    type, else a plain path."""
+    if len(kinds) == 1 and next(iter(kinds)) in CLOCKED:
+        return f"({CLOCKED[next(iter(kinds))]} {related} => ({output} : {related}))", EDGES
+    if len(kinds) == 1 and next(iter(kinds)) in ASYNCHRONOUS and len(senses) == 1:
+        edge, level = ASYNCHRONOUS[next(iter(kinds))]
+        active = "posedge" if (edge == "fall") == (senses == {"negative_unate"}) else "negedge"
+        return f"({active} {related} => ({output} +: {level}))", (edge,)
+    return f"({related} => {output})", EDGES
+
+
 def cell_paths(cell):
-    """(related pin, output, rise, fall) of every path, the slower group on each edge."""
-    found = {}
+    """(head, related pin, output, delays) of every path, the slower group
+    on each edge that the path carries."""
+    found, kinds, senses = {}, {}, {}
     for pin in cell.children("pin"):
         for timing in pin.children("timing"):
+            kind = timing.attribute("timing_type") or "combinational"
+            if CONSTRAINT.match(kind):
+                continue
             related = timing.attribute("related_pin")
             if not related:
                 raise SpecifyError(f"line {timing.line}: timing group has no related_pin")
             for name in related.split():
-                edges = found.setdefault((name, pin.name()), {edge: [] for edge in EDGES})
+                pair = (name, pin.name())
+                edges = found.setdefault(pair, {edge: [] for edge in EDGES})
+                kinds.setdefault(pair, set()).add(kind)
+                senses.setdefault(pair, set()).add(timing.attribute("timing_sense") or "")
                 for edge in EDGES:
                     edges[edge] += [delay(table) for table in timing.children(f"cell_{edge}")]
 
     paths = []
     for (related, output), edges in found.items():
-        for edge in EDGES:
+        text, carried = head(related, output, kinds[(related, output)], senses[(related, output)])
+        for edge in carried:
             if not edges[edge]:
                 raise SpecifyError(f"{cell.name()}: no cell_{edge} table from {related} to {output}")
-        paths.append((related, output, max(edges["rise"]), max(edges["fall"])))
+        paths.append((text, related, output, tuple(max(edges[edge]) for edge in carried)))
     return paths
 
 
@@ -117,11 +143,10 @@ def module_of(text):
 def block(paths, source):
     if not paths:
         return []
-    heads = [f"({related} => {output})" for related, output, _, _ in paths]
-    width = max(len(head) for head in heads)
+    width = max(len(text) for text, *_ in paths)
     lines = [INDENT + BEGIN.format(source=source), INDENT + "specify"]
-    lines += [f"{INDENT * 2}{head.ljust(width)} = ({rise:.3f}, {fall:.3f});"
-              for head, (_, _, rise, fall) in zip(heads, paths)]
+    lines += [f"{INDENT * 2}{text.ljust(width)} = ({', '.join(f'{value:.3f}' for value in delays)});"
+              for text, _, _, delays in paths]
     return lines + [INDENT + "endspecify", INDENT + END]
 
 
@@ -159,7 +184,7 @@ def update(path, cells, source):
         if name not in cells:
             return text, text
         paths = cells[name]
-        for related, output, _, _ in paths:
+        for _, related, output, _ in paths:
             if ports.get(related) not in ("input", "inout"):
                 raise SpecifyError(f"module {name} declares no input {related}")
             if ports.get(output) not in ("output", "inout"):
