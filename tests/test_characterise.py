@@ -420,3 +420,91 @@ def test_transistors_are_counted_from_the_schematic():
     assert benchmark.devices_of("gals12t__tff_1") == 39
     with pytest.raises(CharacteriseError, match="schematic not found"):
         benchmark.devices_of("gals12t__nothing_1")
+
+
+# ----------------------------------------------------------------------------
+# Flip-flops
+# ----------------------------------------------------------------------------
+
+def flop(description=None):
+    path = CASES / description if description else ROOT / "cells" / "gals12t__tff_1" / "gals12t__tff_1.liberty.toml"
+    return model.read("gals12t__tff_1", CASES / "tff.spice", CASES / "cells.lef", path)
+
+
+def test_flip_flop_is_read_with_its_clock_and_clear():
+    tff = flop()
+    assert tff.flip_flop and tff.clock == "T" and tff.clear == "CLR"
+    assert (tff.state, tff.complement) == ("IQ", "IQ_N")
+    assert tff.inputs == ["T", "CLR"] and list(tff.outputs) == ["Q"]
+    assert tff.area == pytest.approx(16.1 * 4.08)
+
+
+@pytest.mark.parametrize("description, message", [
+    ("tff_no_clock.toml", r"\[ff\] takes node, complement, clocked_on, next_state and clear"),
+    ("tff_unknown_clock.toml", "clock pin CLK is not an input"),
+    ("tff_both.toml", r"a cell has a \[state\] or an \[ff\], not both"),
+])
+def test_garbled_flip_flop_description_fails(description, message):
+    with pytest.raises(CharacteriseError, match=message):
+        flop(description)
+
+
+def test_flip_flop_toggles_on_the_rising_clock_only():
+    tff = flop()
+    low = {"T": False, "CLR": False}
+    assert tff.after(low, "T", False) is True and tff.after(low, "T", True) is False
+    assert tff.after({"T": True, "CLR": False}, "T", True) is True
+    assert tff.after({"T": False, "CLR": True}, "T", False) is False
+    assert tff.after(low, "CLR", True) is False
+    assert tff.after({"T": True, "CLR": True}, "CLR", False) is False
+
+
+def test_flip_flop_holds_six_stable_states():
+    states = [(inputs["T"], inputs["CLR"], state) for inputs, state in flop().stable_states()]
+    assert sorted(states) == [(False, False, False), (False, False, True), (False, True, False),
+                              (True, False, False), (True, False, True), (True, True, False)]
+
+
+def test_flip_flop_state_is_reached_through_a_clock_edge():
+    path = flop().path_to({"T": True, "CLR": False}, True)
+    assert path == [{"T": False, "CLR": True}, {"T": False, "CLR": False}, {"T": True, "CLR": False}]
+
+
+def test_flip_flop_arcs_are_a_rising_edge_and_a_clear():
+    found = [(group.pin, group.sense, group.kind, group.edges(), len(group.cases)) for group in model.groups(flop())]
+    assert found == [("T", "non_unate", "rising_edge", ["rise", "fall"], 2),
+                     ("CLR", "negative_unate", "clear", ["fall"], 2)]
+
+
+def flop_figures(constraints=None):
+    return {"leakage": [], "cell_leakage": 1e-11, "slews": tables.slews(), "loads": {}, "max_transition": 1.5e-9,
+            "max_capacitance": {}, "capacitance": {pin: {"rise": 1e-15, "fall": 1e-15, "mean": 1e-15}
+                                                   for pin in ("T", "CLR")},
+            "timing": {}, "energy": {}, "constraints": constraints or {},
+            "constraint_slews": [0.01e-9, 0.5e-9, 1.5e-9]}
+
+
+def test_flip_flop_liberty_has_an_ff_group_and_constraint_tables():
+    recovery = [[0.11e-9, 0.28e-9, 0.49e-9], [0.03e-9, 0.19e-9, 0.40e-9], [0.01e-9, 0.17e-9, 0.38e-9]]
+    text = liberty.library(TYPICAL, [flop()], {"gals12t__tff_1": flop_figures({
+        "CLR": [("recovery_rising", "T", {"fall": recovery}),
+                ("min_pulse_width", "CLR", {"rise": [0.09e-9, 0.41e-9, 1.15e-9]})],
+        "T": [("min_pulse_width", "T", {"rise": [0.24e-9, 0.43e-9, 1.16e-9],
+                                        "fall": [0.16e-9, 0.54e-9, 1.47e-9]})]})}, "test")
+    assert 'ff ("IQ","IQ_N") {' in text
+    assert 'clear : "CLR";' in text and 'clocked_on : "T";' in text and 'next_state : "!IQ";' in text
+    assert 'clock : "true";' in text and 'function : "IQ";' in text and "state_function" not in text
+    assert 'pin ("IQ")' not in text and "statetable" not in text
+    # rows by T's slew, columns by CLR's, as the kit's vio_3_3_1 template
+    assert ("timing_type : recovery_rising;\n                fall_constraint (\"vio_3_3_1\") {\n"
+            "                    index_1(\"0.01, 0.5, 1.5\");\n                    index_2(\"0.01, 0.5, 1.5\");\n"
+            "                    values(\"0.11, 0.28, 0.49\", \\\n") in text
+    assert "variable_1 : related_pin_transition;\n        variable_2 : constrained_pin_transition;" in text
+    assert text.count('timing_type : min_pulse_width;') == 2
+    assert 'rise_constraint ("constraint_3_0_1") {\n                    index_1("0.01, 0.5, 1.5");\n' \
+           '                    values("0.24, 0.43, 1.16");' in text
+
+
+def test_library_without_constraints_has_no_constraint_templates():
+    text = liberty.library(TYPICAL, [flop()], {"gals12t__tff_1": flop_figures()}, "test")
+    assert "vio_3_3_1" not in text and "constraint_3_0_1" not in text

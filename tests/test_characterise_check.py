@@ -1,5 +1,5 @@
 # ============================================================================
-# test_characterise_check.py: second inverter deck against the typical Liberty
+# test_characterise_check.py: second decks against the characteriser
 # ============================================================================
 
 import math
@@ -10,6 +10,9 @@ import subprocess
 from pathlib import Path
 
 import pytest
+
+from gals12t.characterise import constraints, model
+from gals12t.sizing import TYPICAL
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "characterise" / "gals12t__inv_1.check.sp"
@@ -230,3 +233,56 @@ def test_edges_are_not_swapped(deck, liberty, rise, fall):
     assert abs(deck[fall] - expected[rise]) > tolerance(rise, expected), f"deck {fall} matches Liberty {rise}"
     assert abs(deck[rise] - expected[rise]) <= tolerance(rise, expected)
     assert abs(deck[fall] - expected[fall]) <= tolerance(fall, expected)
+
+
+# ----------------------------------------------------------------------------
+# T flip-flop recovery
+# ----------------------------------------------------------------------------
+
+RECOVERY_DECK = ROOT / "tests" / "cases" / "characterise" / "gals12t__tff_1.recovery.sp"
+FLOP = ROOT / "cells" / "gals12t__tff_1"
+RECOVERY_SHARE = 0.02       # agreement of the two searches
+RECOVERY_FLOOR = 2e-12      # s
+
+
+def deck_recovery(folder):
+    """The boundary that the second deck's own search finds, in s."""
+    if not shutil.which("ngspice") or not os.environ.get("PDK_ROOT"):
+        pytest.fail("ngspice and PDK_ROOT are needed for the recovery cross-check")
+    result = subprocess.run(["ngspice", "-b", str(RECOVERY_DECK)], cwd=folder, capture_output=True, text=True,
+                            env={**os.environ, "OMP_NUM_THREADS": "1"})
+    (folder / "recovery.log").write_text(result.stdout + result.stderr)
+    assert result.returncode == 0, f"ngspice ended with status {result.returncode}, see {folder / 'recovery.log'}"
+    assert "bracket_low_passes" not in result.stdout and "bracket_high_fails" not in result.stdout, \
+        "the deck's bracket does not hold the boundary"
+    lines = re.findall(r"^recovery = (\S+)$", result.stdout, re.MULTILINE)
+    assert len(lines) == 1, f"deck printed {len(lines)} recovery lines"
+    return float(lines[0]) * 1e-9
+
+
+def characteriser_recovery(folder):
+    """The characteriser's passing gap at slews of 10 ps on both pins, read
+    as the deck reads it, 2 ns after T's 50% point."""
+    cell = model.read("gals12t__tff_1", FLOP / "gals12t__tff_1.spice", ROOT / "tests" / "cases" / "characterise" /
+                      "cells.lef", FLOP / "gals12t__tff_1.liberty.toml")
+    race = next(entry for entry in constraints.races(cell) if entry.kind == "recovery")
+    path = cell.path_to(dict(race.inputs), race.state)
+    window = 2e-9 - 0.01e-9 / 1.2
+    with constraints.Session(TYPICAL, cell, FLOP / "gals12t__tff_1.spice", folder, 12) as session:
+        high, low, _ = constraints.boundary(
+            lambda gap: session.run(constraints.Trial(race, path, gap, (0.01e-9, 0.01e-9), 1e-9, window)),
+            0.0, constraints.FIRST_WIDTH)
+    return high, low
+
+
+def test_recovery_matches_a_second_search(tmp_path):
+    deck = deck_recovery(tmp_path)
+    high, low = characteriser_recovery(tmp_path / "search")
+    print(f"\nrecovery: deck {deck * 1e12:.2f} ps, characteriser {low * 1e12:.2f} to {high * 1e12:.2f} ps")
+    assert abs(high - deck) <= max(RECOVERY_SHARE * abs(deck), RECOVERY_FLOOR)
+    stated = constraints.margined(high)
+    assert deck < stated <= deck + (stated - high) + RECOVERY_FLOOR
+
+    # The boundary lies well clear of zero, so a swapped order of the edges
+    # (the removal's) or a factor of 2 would be far outside the tolerance.
+    assert deck > 50e-12

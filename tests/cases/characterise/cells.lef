@@ -7,3 +7,8 @@ MACRO gals12t__rendezvous_1
   CLASS CORE ;
   SIZE 5.980 BY 4.080 ;
 END gals12t__rendezvous_1
+
+MACRO gals12t__tff_1
+  CLASS CORE ;
+  SIZE 16.100 BY 4.080 ;
+END gals12t__tff_1
