@@ -35,7 +35,9 @@ transitions from 20 % to 80 %.
 
 Every cell that is drawn is in every file. The cells that are not drawn yet
 (tff_1, transfer_1, dffdet_1, dff2_1) are not, and their liberty and arcs
-items stand on the pending list.
+items stand on the pending list. The function file and the constraint
+searches of gals12t__tff_1 are in place, so the cell enters the libraries
+once its layout can be extracted.
 
 2. Cell models
 ==============
@@ -55,6 +57,7 @@ gals12t__buf_2          X = A
 gals12t__branch_1       X1 = A, X2 = A
 gals12t__merge_1        Z = A^B, one timing group of each sense for each input, as the kit's xor2
 gals12t__rendezvous_1   statetable over A, B and CLR with internal node IQ, Z from state_function
+gals12t__tff_1          ff ("IQ","IQ_N") clocked on T, next state !IQ, clear CLR, Q = IQ
 gals12t__tie_1          HI = 1, LO = 0, leakage only
 tap_2, fill_1 to fill_8 area and power pins only
 ======================  =========================================================================
@@ -65,6 +68,17 @@ positive-unate arc to Z, from the states in which they move it. CLR has a
 clear arc (timing_type clear, negative unate, Z falling) from the three
 states that hold Z = 1, and a combinational arc for its fall with A = B = 1,
 when Z rises.
+
+gals12t__tff_1 is written as the kit writes sky130_fd_sc_hd__dfrtp_1, with
+the clear active high. T carries ``clock : "true"``. Its arc to Q has
+timing_type rising_edge and is non-unate: cell_rise is taken from the state
+before the edge with Q = 0 and cell_fall from the state with Q = 1, both with
+CLR low. CLR has a clear arc (negative unate, Q falling), taken from the
+slower of the two states that hold Q = 1, with T low and with T high. The
+falling edges of T and CLR move no output. CLR carries recovery_rising and
+removal_rising against T, and T and CLR carry min_pulse_width groups (section
+3.6). A function file may hold a [state] table for a statetable or an [ff]
+table with node, complement, clocked_on, next_state and clear, never both.
 
 3. Method
 =========
@@ -163,6 +177,69 @@ the end. gals12t__tie_1 has no path for a static current in its extracted
 netlist, which holds no well diode, so its figure (about 1e-7 nW) lies below
 that tolerance and stands for zero.
 
+3.6 Recovery, removal and pulse width
+-------------------------------------
+
+An ff cell with a clear has the constraint groups below. Every time is taken
+between the 50 % points of the two input edges, each a straight ramp of
+slew / 0.6 as in section 3.4, and a positive value means that the second
+edge named comes later.
+
+=====  ===============  ===========  ================  ==============================================
+Pin    timing_type      Related pin  Table             Time
+=====  ===============  ===========  ================  ==============================================
+CLR    recovery_rising  T            fall_constraint   from CLR falling to T rising
+CLR    removal_rising   T            fall_constraint   from T rising to CLR falling
+CLR    min_pulse_width  CLR          rise_constraint   from CLR rising to CLR falling
+T      min_pulse_width  T            rise_constraint   from T rising to T falling (high pulse)
+T      min_pulse_width  T            fall_constraint   from T falling to T rising (low pulse)
+=====  ===============  ===========  ================  ==============================================
+
+Recovery is the least time by which CLR must fall before T rises for the
+edge of T to toggle Q. Removal is the least time by which CLR must fall
+after T rises for that edge to be ignored, so that Q stays at 0. Both start
+from T = 0 with CLR high. The cell cannot take the edge both ways, so the
+removal is close to the recovery with its sign changed and is negative
+where the recovery is positive. A pulse width is the least width of a pulse
+whose outputs end as its two edges say. A high pulse on T toggles Q from
+either state, a low pulse on T is followed by a toggle on its rising edge,
+and a CLR pulse clears Q = 1 with T low and with T high. The table gives the
+greater of the two states at each point. Recovery and removal are 3 by 3
+tables indexed as the kit's vio_3_3_1 template (index_1 T's slew, index_2
+CLR's slew), and pulse widths are 3-point tables indexed as constraint_3_0_1,
+at the slews 0.01, 0.5 and 1.5 ns. The two edges of a pulse are added and
+clipped to the rails, so a pulse narrower than its ramps is a triangle that
+never reaches the rails. This is why the widths at 0.5 and 1.5 ns can lie
+below slew / 0.6.
+
+A trial passes when, at the reading time, every output lies within 10 % of
+the supply of the level that the two edges in their stated order give.
+Where that level equals the output's level before the first edge (the
+removal), the output must also never cross half the supply after the first
+edge begins. The reading time is the end of the later ramp plus the window
+of the delay runs at the least load (section 3.4). Q carries 0.5 fF, the
+least load of the delay tables.
+
+The boundary is searched by bisection in one ngspice process per cell and
+corner, which reads the models once and runs each trial as the result of the
+last one asks (ngspice in pipe mode). Each search checks both ends of its
+bracket first. A bracket whose ends both pass or both fail is moved
+outwards, doubling its width, at most 6 times and never past 5 ns. A search
+that still holds no boundary, or whose low end passes while its high end
+fails, is an error and no library is written. The bracket is then halved, at
+most 10 times, until it is narrower than 1 ps or 1 % of the gap, and the
+passing end is kept. The first point of a table starts from a bracket of
++-0.512 ns, and every later point from its neighbours: a plane through three
+found points with +-8 ps, or the nearest point with +-8 ps plus a quarter of
+the change in ramp. A removal starts from its recovery with the sign changed,
+and the second state of a pulse from the first state's width.
+
+The Liberty value is the passing end plus a margin of 2 ps or 2 % of its
+magnitude, whichever is larger. The value therefore lies past the true
+boundary by the margin plus at most the final bracket width, and is never
+padded further. signoff's arcs check requires the cell to work at the value
+and to be disturbed 30 % short of it, which this margin leaves room for.
+
 4. Verilog delays
 =================
 
@@ -172,8 +249,14 @@ marks the block as generated. Each path (PIN => OUTPUT) takes its rise and
 fall delay from the cell_rise and cell_fall tables at the fourth slew
 (0.1225 ns) and the standard load (13.5 fF), the larger of two groups where
 a pin has two (merge_1's two senses, rendezvous_1's clear and release of
-CLR). tests/test_specify.py holds the committed models to the committed
-typical file.
+CLR). An arc whose groups are all rising_edge is written as an edge path,
+``(posedge T => (Q : T))``, with both delays. An arc whose groups are all
+clear is written as ``(posedge CLR => (Q +: 1'b0))``, with the fall delay
+alone (negedge for a positive-unate clear, and 1'b1 with the rise delay for
+a preset). Yosys refuses the ``-:`` polarity, so it is not used.
+tests/test_specify.py holds the committed models to the committed typical
+file. The model of gals12t__tff_1 has no block yet, because the committed
+typical file does not hold the cell, and ``make lib`` writes it.
 
 5. Cross-check
 ==============
@@ -204,6 +287,16 @@ rise plus fall      7.144        7.138        +0.09 %
 The two decks agree to well under 1 % on every figure but the split of
 energy between the edges, which the test holds only loosely, so a factor of
 2 or a swapped edge would fail by far.
+
+A second search, tests/cases/characterise/gals12t__tff_1.recovery.sp,
+checks one constraint. It runs the T flip-flop's schematic at the typical
+corner with 10 ps slews on both pins and a 1 ps step, and halves its own
+bracket (-0.3 to 0.7 ns) in ngspice's control language down to 0.5 ps,
+reading Q 2 ns after T's edge against 90 % of the supply.
+tests/test_characterise_check.py runs the characteriser's search at the
+same point and requires the two boundaries to agree within 2 % or 2 ps.
+They agree to under 1 ps (116.5 ps against 116 to 117 ps). The boundary is
+far from zero, so a factor of 2 or the removal's order of edges would fail.
 
 6. Run time
 ===========

@@ -406,9 +406,11 @@ def test_projection_scales_runs_by_transistors():
     # (18 - 8) + (38 - 8) seconds over 100 * 10 + 100 * 20 run-transistors
     assert per_device == pytest.approx(40.0 / 3000)
     tff = dict((row[0], row) for row in rows)["gals12t__tff_1"]
-    runs_per_corner = 3 * 49 + 5 * 9 * 10
+    runs_per_corner = 4 * 49 + 36 * 8
     assert tff[1] == 39 and tff[4] == 4 * runs_per_corner
     assert tff[5] == pytest.approx(4 * (runs_per_corner * 39 * 40.0 / 3000 + 8.0))
+    transfer = dict((row[0], row) for row in rows)["gals12t__transfer_1"]
+    assert transfer[3] == 5 * 9 * 10
 
 
 def test_projection_needs_a_table_deck():

@@ -17,14 +17,17 @@ from gals12t.characterise.model import CharacteriseError
 BUDGET = 25 * 60                 # s, the characterisation stage on two cores
 BISECTION = 10                   # steps of one constraint search, before bracketing
 CONSTRAINT_POINTS = 9            # a 3 by 3 constraint table
+SEARCH_TRIALS = 8                # transients of one bracketed search, as measured on tff_1
 
 # Cells of the first release that are not drawn yet, with the moving events
 # and the constraint tables that their Liberty models will need at each
-# corner (architecture.md section 7.2).
+# corner (architecture.md section 7.2). A cell whose searches are built
+# gives their count instead of its tables.
 PLANNED = {
     "gals12t__tff_1": {
-        "events": 3,             # T to Q rising and falling, CLR to Q
-        "constraints": 5,        # recovery, removal, pulse width of T high, T low and CLR
+        "events": 4,             # T rising from either state, CLR rising with T low and high
+        "searches": 36,          # recovery and removal 3 by 3, then pulse widths of T high,
+                                 # T low and CLR high, 3 points from each of two states
     },
     "gals12t__transfer_1": {
         "events": 6,             # INIT to RUN both ways, DONE to COMPLETE both ways, CLR to each
@@ -77,7 +80,10 @@ def projection(records, loads, corners):
     for name, plan in PLANNED.items():
         devices = devices_of(name)
         delay_runs = plan["events"] * tables.POINTS * tables.POINTS
-        search_runs = plan["constraints"] * CONSTRAINT_POINTS * BISECTION
+        if "searches" in plan:
+            search_runs = plan["searches"] * SEARCH_TRIALS
+        else:
+            search_runs = plan["constraints"] * CONSTRAINT_POINTS * BISECTION
         per_corner = delay_runs + search_runs
         seconds = corners * (per_corner * devices * per_device + load)
         rows.append((name, devices, delay_runs, search_runs, per_corner * corners, seconds))
