@@ -326,25 +326,53 @@ run to run here.
 The first release adds four cells that are not drawn yet. The benchmark
 projects each from its schematic's transistor count, the arcs of its
 planned Liberty model (architecture.md, section 7.2) and its constraint
-tables, each 3 by 3 points with 10 bisection steps and no bracketing, at the
-measured time per run and transistor and one model load per corner. The
-projection of the last run is given below.
+tables, each 3 by 3 points with 10 bisection steps and no bracketing (for
+gals12t__tff_1, its bracketed searches), at the measured time per run and
+transistor and one model load per corner. The projection of the run above
+is given below, with the T flip-flop's row counted anew at that run's rates.
 
 =====================  ===========  ===============  ================  ==========  =============
 Cell                   Transistors  Delay runs       Search runs       All runs    Deck time (s)
 =====================  ===========  ===============  ================  ==========  =============
-gals12t__tff_1         39           147 per corner   450 per corner    2,388       221
+gals12t__tff_1         39           196 per corner   288 per corner    1,936       185
 gals12t__transfer_1    114          294 per corner   450 per corner    2,976       723
 gals12t__dffdet_1      36           196 per corner   360 per corner    2,224       194
 gals12t__dff2_1        52           98 per corner    360 per corner    1,832       225
 =====================  ===========  ===============  ================  ==========  =============
 
-With the cells drawn so far, the first release comes to about 826 s (13.8
+With the cells drawn so far, the first release comes to about 808 s (13.5
 minutes) on two cores, and the slower earlier run projected 1,338 s (22.3
-minutes). Both lie within the stage's 25 minutes, the slower one with little
-margin. The projection assumes that a run's time grows with the transistor
-count as it does from the inverter to the Rendezvous, and that a constraint
-run costs as much as a table run. The Transfer element's delay line makes
-its transients longer than that, and bracketing each bisection from its
-neighbour's result, as the plan foresees, is not built yet, so the figure
-must be measured again when the sequential cells are characterised.
+minutes) with the T flip-flop's earlier entry. Both lie within the stage's
+25 minutes, the slower one with little margin. The projection assumes that a
+run's time grows with the transistor count as it does from the inverter to
+the Rendezvous, and that a constraint run costs as much as a table run. The
+Transfer element's delay line makes its transients longer than that, so the
+figure must be measured again when the sequential cells are characterised.
+
+The projection of gals12t__tff_1 now counts its built searches: 36 searched
+points per corner (two 3 by 3 tables and six 3-point chains) at 8
+transients each, the mean of the bracketed searches, against 450 before
+bracketing. The T flip-flop itself was characterised alone at the four
+corners, pinned to two cores with two workers, on its schematic copied into
+build/extracted in place of an extraction, while other work shared the
+machine. The figures of that run are given below.
+
+=============================================  ==========
+Figure                                         Value
+=============================================  ==========
+Transients (probe, tables, leakage, searches)  1,998
+Search transients, four corners                1,126
+Wall time on two cores                         477.8 s
+Table decks, summed                            458.7 s
+Search sessions, summed                        431.5 s
+=============================================  ==========
+
+Its decks take three to five times what a projection gives (185 s above, 300 s
+at the rates of a later, slower benchmark run), because its runs reach most
+states through two to four input vectors, each held for the settle time, and
+its transients cost more per transistor than those of the inverter and the
+Rendezvous. Put in place of its projection in that later run, whose release
+came to 1,316 s, the measured run brings the first release to about 1,640 s
+on two cores. That is over the stage's 25 minutes, so the flip-flops' table
+runs must be made shorter before transfer_1, dffdet_1 and dff2_1 are
+characterised.
