@@ -7,7 +7,6 @@ import math
 import os
 import re
 import subprocess
-import time
 from pathlib import Path
 
 from gals12t.characterise import runs, tables
