@@ -343,9 +343,92 @@ The tightest case is the falling edge of T with Q = 1. tb rises at n1 and m2,
 n1 falls and y1 rises, and y1b falls at m2, where tb must already be high.
 The margin is three stages (n1, y1 and y1b) less the skew between the two
 branches of tb. The assumption names the four changes of T that the study
-flags. The margin is to be measured on the extracted cell at the fast corner
-across mismatch (spec row toggle_margin, tff_race.margin_ps). That bench is
-not built yet, because the T flip-flop is not drawn.
+flags.
+
+The margin is measured by the bench tff_race (``gals12t/toggle.py`` with the
+deck ``benches/toggle/gals12t__tff_1.sp``). signoff runs it once per corner
+and mismatch sample on the netlist that it supplies, and the bench prints
+tff_race.margin_ps for spec row toggle_margin, which requires at least 20 ps
+in every one of 30 mismatch samples at ff_n40C_1v95. For each change of T,
+the margin is the time from the later of the last 50 % crossings of tb and
+tp, each in the direction that the change gives it, to the first 50 %
+crossing of the state variable that the change excites. The figure is the
+least margin over the four changes.
+
+The bench counts y1 and y2 as the state variables. n1 and m2 drive only the
+inverters of y1, y2 and Q and no gate that the fork reaches, so a late branch
+can meet the feedback only after y1 or y2 has crossed. y1b follows y1 and is
+never first. With C-only parasitics every net of the extracted cell is one
+node, probed by its schematic name (``v(xdut.tb)``), so each branch is read
+at the gates of n1 and m2 at once.
+
+The stimulus is listed below. Every input edge is a straight ramp between the
+rails over slew / 0.6 with a slew of 50 ps (20 % to 80 %), Q carries the
+standard load of 13.5 fF (doc/sizing.rst), and the transient runs with a
+1 ps maximum step. Each change is measured in a window that ends 0.1 ns
+before the next one.
+
+=========  =========  =================  =
+Time (ns)  Input      T CLR y1 y2 after  Q
+=========  =========  =================  =
+0          CLR high   0110               0
+0.5        CLR falls  0000               0
+2          T rises    1001               1
+4          T falls    0011               1
+6          T rises    1010               0
+8          T falls    0000               0
+=========  =========  =================  =
+
+At ff_n40C_1v95 the margin is 77.55 ps at a 10 ps slew and 77.90 ps at
+150 ps, so the 50 ps slew is within 0.01 ps of the fastest edge. A run fails
+and prints no figure when ngspice ends with an error, when a measurement is
+missing, failed or garbled, or when the log lacks the bench's closing line.
+It also fails when y1, y2 or Q lies more than 10 % of the supply from its
+expected level before a change or at the end, and when the state variable
+that a change must hold crosses half the supply.
+
+The margins without mismatch are given below in ps. The T flip-flop is not
+drawn yet, so every figure was measured on the schematic, and the extracted
+column is filled in once signoff extracts the cell.
+
+============  =========  =========  =========  =========  =========  =========
+Corner        Rise 0000  Fall 1001  Rise 0011  Fall 1010  Schematic  Extracted
+============  =========  =========  =========  =========  =========  =========
+tt_025C_1v80  139.73     98.21      256.97     151.39     98.21      not drawn
+ss_100C_1v60  225.37     150.36     397.87     238.40     150.36     not drawn
+ss_n40C_1v60  221.23     151.88     506.43     298.59     151.88     not drawn
+ff_n40C_1v95  99.13      77.56      185.59     108.23     77.56      not drawn
+============  =========  =========  =========  =========  =========  =========
+
+Across 30 mismatch samples at ff_n40C_1v95 (seeds 1 to 30) the margin on the
+schematic runs from 72.19 ps (sample 15) to 84.81 ps, with a standard
+deviation of 3.07 ps, and meets the row's 20 ps. The fall of T from 1001,
+from tp to y1, is the tightest change in every sample, as the study expects.
+The race of that case itself, from tb to y1b at m2, is 124.94 ps without
+mismatch.
+
+If n1 and m2 were counted as state variables, the fall of T from 1001 would
+be measured from tp to n1. That gives 15.63 ps without mismatch and 11.23 ps
+in sample 15, under the row's 20 ps. n1 falls on tb, only a little after tp,
+but tp cannot reach n1 while y1 = 0, and its fall at m2 removes a pull-down
+path that y2 & y1b still holds, so no gate meets a late branch in that case.
+
+The figure is cross-checked by ``tests/test_toggle_margin.py``. It runs the
+second deck ``benches/toggle/gals12t__tff_1.check.sp``, which drives T with
+pulse sources and writes the waveforms, reads every crossing by
+interpolation, and holds each crossing and margin to the bench's within
+0.1 ps. Both decks run with signoff's ngspice settings on the kit's ff
+section. The crossings of the second deck at ff_n40C_1v95 are given below in
+ps from the start of each ramp of T, and they equal the bench's.
+
+=========  ======  ======  ========  ========  ======
+Change     tb      tp      n1 or m2  y1 or y2  Margin
+=========  ======  ======  ========  ========  ======
+Rise 0000  71.38   114.22  157.38    213.35    99.13
+Fall 1001  109.27  132.17  147.80    209.73    77.56
+Rise 0011  71.37   104.34  262.85    289.93    185.59
+Fall 1010  108.75  132.59  203.05    240.82    108.23
+=========  ======  ======  ========  ========  ======
 
 5.5 Recovery of the clear
 -------------------------

@@ -25,6 +25,9 @@ SETTLED = 0.1               # share of the supply within which a level has settl
 
 PINS = {"T": "t", "CLR": "clr", "Q": "q", "VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr"}
 FORK = ("tb", "tp")
+
+# n1 and m2 are not counted as state variables, because they drive no gate
+# that the fork reaches. A late branch meets the feedback only at y1 or y2.
 STATE = ("y1", "y2")
 MARKER = f"{BENCH} finished"
 

@@ -18,7 +18,7 @@ builds the library and the routed block, and `make test` runs the tests.
 `make` builds every file that `signoff run signoff/gals12t.toml` reads,
 the sizing study included, so signoff can be run straight after it.
 
-Every target of the Makefile and the two other commands are listed below.
+Every target of the Makefile and the three other commands are listed below.
 
 | Command | Does |
 |---------|------|
@@ -44,6 +44,7 @@ Every target of the Makefile and the two other commands are listed below.
 | `make clean` | removes the built views, documents, runs and signoff reports from build/, and keeps build/venv |
 | `python -m gals12t.budget` | prints the width budget of every cell from its schematic, with the Python of build/venv |
 | `python -m gals12t.characterise.benchmark` | characterises the drawn cells pinned to two cores, after `make`, and prints the duration and its projection to the first release (doc/characterisation.rst, section 6) |
+| `signoff sim signoff/gals12t.toml tff_race --schematic` | runs the toggle-margin bench of gals12t__tff_1 (`python -m gals12t.toggle` with benches/toggle) on the schematic across the 30 mismatch samples of row toggle_margin at ff_n40C_1v95, or once without mismatch with `--corner C --samples 0`. Each run prints the crossings of every change of T and the line `margin_ps = N`, the figure tff_race.margin_ps (doc/hazards.rst, section 5.4). `signoff run` runs it on the extracted cell |
 | `bash .ci/run` | what CI runs. It checks the tools, sets up the Python environment and calls `make test` |
 
 ## 2. Sign-off
