@@ -32,8 +32,9 @@ def needs_ngspice():
 
 # Each net of the stand-in starts at a level and toggles at each listed time
 # (ns), where it crosses half the supply in the middle of a 10 ps ramp. The
-# times follow a run at the fast corner: tp is the last branch of the fork,
-# and the fall of T from 1001 is the tightest change, 78.78 ps from tp to y1.
+# times come from a run at the fast corner without signoff's ngspice settings.
+# tp is the last branch of the fork, and the fall of T from 1001 is the
+# tightest change, 78.78 ps from tp to y1.
 TIMELINE = {
     "tb": (1, [2.07137, 4.11032, 6.07139, 8.10979]),
     "tp": (0, [2.11493, 4.13334, 6.10480, 8.13377]),
@@ -134,8 +135,8 @@ def test_state_variable_is_taken_at_its_first_crossing(tmp_path, monkeypatch):
 
 
 @pytest.mark.parametrize("changes, tightest", [
-    ({**moved("y2", 0, 2.11493 + 0.030)}, "T rise from 0000"),
-    ({**moved("y1", 1, 8.13377 + 0.030)}, "T fall from 1010"),
+    (moved("y2", 0, 2.11493 + 0.030), "T rise from 0000"),
+    (moved("y1", 1, 8.13377 + 0.030), "T fall from 1010"),
 ])
 def test_least_margin_is_taken_over_the_changes_in_either_order(tmp_path, monkeypatch, changes, tightest):
     lines = bench(tmp_path, monkeypatch, changes)
