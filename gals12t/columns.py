@@ -219,9 +219,9 @@ class Cell:
             raise LayoutError(f"{self.name}: wire of {net} reaches {name}, which is on {point.net}")
         return point
 
-    def li1_wire(self, net, lane, points, x=None, reach=None, name=None):
+    def li1_wire(self, net, lane, points, x=None, reach=None, name=None, width=None):
         if lane == "column":
-            self.li1_column(net, points, x, reach, name)
+            self.li1_column(net, points, x, reach, name, width)
             return
         if lane in LI1_LANES:
             low, high = LI1_LANES[lane]
@@ -238,24 +238,25 @@ class Cell:
             elif y2 <= low:
                 self.box("li1", net, x1, y2, x2, low)
 
-    def li1_column(self, net, points, x, reach=None, name=None):
+    def li1_column(self, net, points, x, reach=None, name=None, width=None):
         if x is None:
             x = (points[0].box[0] + points[0].box[2]) // 2
         x = number(x, f"{self.name}: column of {net}")
+        half = number(width, f"{self.name}: column width of {net}") // 2 if width else HALF_LI1
         low = min(p.box[1] for p in points)
         high = max(p.box[3] for p in points)
         if reach is not None:
             bottom, top = LI1_LANES[reach] if reach in LI1_LANES else (reach, reach)
             low, high = min(low, bottom), max(high, top)
-        self.box("li1", net, x - HALF_LI1, low, x + HALF_LI1, high)
+        self.box("li1", net, x - half, low, x + half, high)
         if name:
             if name in self.points:
                 raise LayoutError(f"{self.name}: point {name} is named twice")
-            self.points[name] = Point(name, net, (x - HALF_LI1, low, x + HALF_LI1, high), "column")
+            self.points[name] = Point(name, net, (x - half, low, x + half, high), "column")
         for point in points:
             x1, y1, x2, y2 = point.box
-            if x2 < x - HALF_LI1 or x1 > x + HALF_LI1:
-                self.box("li1", net, min(x1, x - HALF_LI1), y1, max(x2, x + HALF_LI1), y2)
+            if x2 < x - half or x1 > x + half:
+                self.box("li1", net, min(x1, x - half), y1, max(x2, x + half), y2)
 
     def landing(self, net, point, at=None):
         x1, y1, x2, y2 = point.box
@@ -306,7 +307,8 @@ class Cell:
                 raise LayoutError(f"{self.name}: wire {number_} of {net} joins fewer than two points")
             points = [self.point(name, net) for name in names]
             if layer == "li1":
-                self.li1_wire(net, wire.get("lane"), points, wire.get("x"), wire.get("reach"), wire.get("name"))
+                self.li1_wire(net, wire.get("lane"), points, wire.get("x"), wire.get("reach"), wire.get("name"),
+                              wire.get("width"))
             elif layer == "met1":
                 self.met1_wire(net, wire.get("lane"), points, wire.get("at"))
             else:
