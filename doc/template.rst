@@ -213,7 +213,7 @@ gals12t__buf_2         10           5        3.54        8      drawn, estimate 
 gals12t__tie_1         2            2        1.60        4      drawn, estimate 4
 gals12t__branch_1      12           6        4.72        10     drawn, estimate 11
 gals12t__rendezvous_1  16           9        5.70        13     drawn, estimate 13
-gals12t__tff_1         39           20       15.96       35     estimate, 4 breaks, 8 routes
+gals12t__tff_1         39           20       15.96       34     drawn, estimate 35
 gals12t__dffdet_1      36           18       13.00       29     estimate, 1 break, 7 routes
 gals12t__dff2_1        52           26       19.12       42     estimate, 2 breaks, 11 routes
 gals12t__transfer_1    114          59       50.14       109    floorplan, 3 tap columns
@@ -289,16 +289,69 @@ shape is an obstruction.
 ======================
 
 The template was checked after ``make layouts`` by
-``signoff run signoff/gals12t.toml --only drc,abutment -v`` on the eleven
+``signoff run signoff/gals12t.toml --only drc,abutment -v`` on the twelve
 drawn cells: tap_2, fill_1, fill_2, fill_4, fill_8, inv_1, merge_1, buf_2,
-branch_1, rendezvous_1 and tie_1. The results of that run are given below.
+branch_1, rendezvous_1, tie_1 and tff_1. The results of that run are given
+below.
 
 =========  ===========================================================================================================
 Check      Result
 =========  ===========================================================================================================
 drc        passed on each drawn cell between taps, in KLayout's kit deck and in Magic's full rules
-abutment   passed on 253 side-by-side junctions in 20 rows that share rails in both flips, with the tap and fills among them
+abutment   passed on 300 side-by-side junctions in 22 rows that share rails in both flips, with the tap and fills among them
 =========  ===========================================================================================================
 
-The four cells not yet drawn (tff_1, transfer_1, dffdet_1 and dff2_1) are
-open items of both checks. The bands above are the ones checked in that run.
+The three cells not yet drawn (transfer_1, dffdet_1 and dff2_1) are open
+items of both checks. The bands above are the ones checked in that run.
+
+8. Cells described as data
+==========================
+
+A cell with several diffusion strips is described in
+``cells/NAME/NAME.layout.toml`` and drawn by ``gals12t/columns.py``, which
+every such cell shares. The description holds the following tables.
+
+=======  ====================================================================================================
+Table    Contents
+=======  ====================================================================================================
+column   the gate columns, left to right, each with its pitch from the previous one
+strip    a diffusion strip: device kind, first column, the schematic's devices and the net of every region
+pad      a gate pad: its net, the columns that its poly bridge joins and its offset from the first of them
+pin      a pin shape on an li1 pin track
+wire     an li1 wire on the lower or upper track, the pad band or a numbered height, or an li1 column;
+         a met1 wire on a named lane, with a two-mcon landing on every contact, pad or column that it joins
+box      a single shape of a net, where no wire fits
+=======  ====================================================================================================
+
+Regions are named by kind and column (``n3r`` is the NMOS region right of
+column 3, ``p0l`` the PMOS region left of column 0) and pads by the column
+they join (``g5``). The generator checks that every device of the strip
+joins the two region nets beside it, that a column holds one gate net, that
+every column has exactly one pad, and that no two nets touch on poly, li1 or
+met1. The met1 lanes are given below. A landing blocks the lanes within its
+0.67 of height at its place, so a net that passes a landing of another net
+keeps to a lane outside it.
+
+==========  ===========  =============================================================
+Lane        Centre (um)  Use
+==========  ===========  =============================================================
+m1, m2      0.51, 0.85   over the NMOS contacts
+low         1.355        above the NMOS landings and below the pad landings
+m4 to m6    1.53 to 2.21 between pads without landings
+high        2.55         above the pad landings and below the PMOS landings
+m8 to m10   2.89 to 3.57 over the PMOS contacts
+==========  ===========  =============================================================
+
+``gals12t__tff_1`` is the first cell drawn this way. It is 34 sites
+(15.64 um) wide, one site under its estimate. Its n1 gate has each series
+chain of the schematic ordered so that both of its inner nodes join on the
+li1 tracks, with the PMOS node ``n1_p1`` on an li1 jumper over the n1
+contact, and n1 leaves at the gate's right end to the y1 inverter. The m2
+gate has its PMOS C transistor in a column of its own at the left end, so
+that m2 leaves to the y2 and Q inverters on the lower track and the PMOS
+node ``m2_p1`` takes a jumper too. The two PMOS strips with jumpers stand
+0.05 lower, which keeps 0.2 between the jumper and the contacts under it.
+The inverters for y1, y1b, tb, tp and clrb stand between the two gates, so
+that every input of a gate arrives from one side. Without its Q inverter
+(two columns, 1.13 um) the cell is 32 sites, the flip-flop block of the
+Transfer element's floorplan (section 5.3).
