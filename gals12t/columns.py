@@ -3,6 +3,7 @@
 # ============================================================================
 
 import dataclasses
+import re
 import tomllib
 from pathlib import Path
 
@@ -65,6 +66,14 @@ def read(path):
     if unknown:
         raise LayoutError(f"{path}: unknown tables {', '.join(sorted(unknown))}")
     return data
+
+
+def offset_of(text):
+    """Column and offset of a place written as cN+D or cN-D."""
+    match = re.fullmatch(r"c(\d+)([+-]\d+)?", text)
+    if not match:
+        return None
+    return int(match.group(1)), int(match.group(2) or 0)
 
 
 def number(value, what):
@@ -208,9 +217,21 @@ class Cell:
             self.points[f"pin:{net}"] = Point(f"pin:{net}", net, box, "pin")
 
     # wires
+    def place(self, value, what):
+        """An x given in nm or as cN+D, an offset from gate column N."""
+        if isinstance(value, str):
+            found = offset_of(value)
+            if found is None:
+                raise LayoutError(f"{what}: {value!r} is neither nm nor cN+D")
+            column, delta = found
+            if column >= len(self.gates):
+                raise LayoutError(f"{what}: {value!r} names column {column}, past the last")
+            return self.gates[column] + number(delta, what)
+        return number(value, what)
+
     def point(self, name, net):
-        if name.startswith("x="):
-            x = number(int(name[2:]), f"{self.name}: point {name} of {net}")
+        if offset_of(name):
+            x = self.place(name, f"{self.name}: point {name} of {net}")
             return Point(name, net, (x - HALF_LI1, 0, x + HALF_LI1, 0), "bare")
         if name not in self.points:
             raise LayoutError(f"{self.name}: wire of {net} names unknown point {name}")
@@ -241,7 +262,7 @@ class Cell:
     def li1_column(self, net, points, x, reach=None, name=None, width=None):
         if x is None:
             x = (points[0].box[0] + points[0].box[2]) // 2
-        x = number(x, f"{self.name}: column of {net}")
+        x = self.place(x, f"{self.name}: column of {net}")
         half = number(width, f"{self.name}: column width of {net}") // 2 if width else HALF_LI1
         low = min(p.box[1] for p in points)
         high = max(p.box[3] for p in points)
@@ -314,7 +335,9 @@ class Cell:
             else:
                 raise LayoutError(f"{self.name}: wire {number_} of {net} is on {layer!r}, not li1 or met1")
         for number_, extra in enumerate(self.data.get("box", [])):
-            coordinates = [number(v, f"{self.name}: box {number_}") for v in extra["box"]]
+            what = f"{self.name}: box {number_}"
+            x1, y1, x2, y2 = extra["box"]
+            coordinates = [self.place(x1, what), number(y1, what), self.place(x2, what), number(y2, what)]
             self.box(extra["layer"], extra["net"], *coordinates)
 
     # shorts between nets

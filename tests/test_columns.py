@@ -60,15 +60,15 @@ def test_flip_flop_has_its_three_pins():
 # ----------------------------------------------------------------------------
 
 def test_touching_nets_are_refused(tmp_path):
-    # the y1 band box widened onto the y1b column, whose left edge is at 5585
+    # the y1 band box widened onto the y1b column, whose left edge is 115 nm past column 7
     with pytest.raises(LayoutError, match="li1 of y1 touches y1b"):
-        draw(tmp_path, "box = [4555, 1630, 5200, 2300]", "box = [4555, 1630, 5585, 2300]")
+        draw(tmp_path, 'box = ["c6+145", 1630, "c7-270", 2300]', 'box = ["c6+145", 1630, "c7+115", 2300]')
 
 
 def test_nets_one_grid_step_apart_are_drawn(tmp_path):
     # the same box ending 5 nm short of the column is no short; its spacing is
     # the yield checker's finding
-    drawing = draw(tmp_path, "box = [4555, 1630, 5200, 2300]", "box = [4555, 1630, 5580, 2300]")
+    drawing = draw(tmp_path, 'box = ["c6+145", 1630, "c7-270", 2300]', 'box = ["c6+145", 1630, "c7+110", 2300]')
     path = tmp_path / "near.gds"
     drawing.write(path)
     lines = [f.line(NAME) for f in yieldcheck.check(path, NAME).findings]
@@ -141,3 +141,13 @@ def test_unknown_table_is_refused(tmp_path):
 def test_description_of_another_cell_is_refused(tmp_path):
     with pytest.raises(LayoutError, match="names 'gals12t__nokit_1'"):
         draw(tmp_path, 'name  = "gals12t__tff_1"', 'name  = "gals12t__nokit_1"')
+
+
+def test_place_past_the_last_column_is_refused(tmp_path):
+    with pytest.raises(LayoutError, match="names column 21, past the last"):
+        draw(tmp_path, '"c8+270"', '"c21+270"')
+
+
+def test_garbled_place_is_refused(tmp_path):
+    with pytest.raises(LayoutError, match="neither nm nor cN"):
+        draw(tmp_path, 'x = "c4+330"', 'x = "c4 + 330"')
