@@ -23,7 +23,7 @@ R1   high      Rail-centred tap faces the flipped row        Taps inside gals12t
 R2   high      Block lacks tff_1 and a tie_1 net             Token-parity tff_1, constant from tie_1     signoff routed, uses/ items            review:R2
 R3   high      Rendezvous powered up high blocks tokens      CLR on rendezvous_1 and transfer_1          make testbench, signoff logic          review:R3
 R4   high      Stage-1 register clock leads its data         Matched delay, row bundle_margin            none yet                               review:R4
-R5   high      Toggle flow table has an essential hazard     Bounded-delay assumption, toggle_margin     make hazards, bench tff_race           gals12t:spec:toggle_margin
+R5   high      Toggle flow table has an essential hazard     Bounded-delay assumption, toggle_margin     make hazards, bench tff_race           closed                    
 R6   medium    Contacted diffusion leaves 0.04 enclosure     Contacted ends 0.32, fingers 0.65 or more   tests/test_pcells.py, make yield       closed
 R7   medium    Two-licon gate pads do not fit one site       Gate licons may be apart (see S4)           tests/test_yieldcheck.py, signoff drc  closed
 R8   medium    Two-mcon landing 0.13 from next-track wire    li1 routing, no landings on next tracks     signoff drc, make yield                closed
@@ -100,9 +100,11 @@ Transfer element's two flip-flops), and the flow-table test flags one change
 against three. The assumption is stated in doc/hazards.rst, section 5.4, and
 a flagged element without one fails (tests/test_hazards.py). The least
 margin of the bench tff_race over 30 mismatch samples at ff_n40C_1v95 is
-72.19 ps on the schematic (doc/hazards.rst, section 5.4). The T flip-flop is
-not drawn yet, so the row stands open under gals12t:spec:toggle_margin until
-the extracted cell meets it.
+102.82 ps on the extracted cell, against the row's 20 ps (``signoff sim
+signoff/gals12t.toml tff_race --corner ff_n40C_1v95``, doc/hazards.rst,
+section 5.4), and signoff's spec check runs the same row. The planted fault
+slow_fork, which draws the fork's inverters with 1 um channels, must fail the
+row in signoff's faults check. The finding is closed.
 
 1.6 R6, licon enclosure at contacted ends
 -----------------------------------------

@@ -379,55 +379,63 @@ Time (ns)  Input      T CLR y1 y2 after  Q
 8          T falls    0000               0
 =========  =========  =================  =
 
-At ff_n40C_1v95 the margin is 77.55 ps at a 10 ps slew and 77.90 ps at
-150 ps, so the 50 ps slew is within 0.01 ps of the fastest edge. A run fails
-and prints no figure when ngspice ends with an error, when a measurement is
+A run fails and prints no figure when ngspice ends with an error, when a measurement is
 missing, failed or garbled, or when the log lacks the bench's closing line.
 It also fails when y1, y2 or Q lies more than 10 % of the supply from its
 expected level before a change or at the end, and when the state variable
 that a change must hold crosses half the supply.
 
-The margins without mismatch are given below in ps. The T flip-flop is not
-drawn yet, so every figure was measured on the schematic, and the extracted
-column is filled in once signoff extracts the cell.
+The margins without mismatch are given below in ps, from ``signoff sim
+signoff/gals12t.toml tff_race --corner CORNER --samples 0`` on the netlist
+that ``signoff extract`` writes from the drawn cell and, with
+``--schematic``, on the schematic. The four changes are those of the
+extracted cell.
 
 ============  =========  =========  =========  =========  =========  =========
 Corner        Rise 0000  Fall 1001  Rise 0011  Fall 1010  Schematic  Extracted
 ============  =========  =========  =========  =========  =========  =========
-tt_025C_1v80  139.73     98.21      256.97     151.39     98.21      not drawn
-ss_100C_1v60  225.37     150.36     397.87     238.40     150.36     not drawn
-ss_n40C_1v60  221.23     151.88     506.43     298.59     151.88     not drawn
-ff_n40C_1v95  99.13      77.56      185.59     108.23     77.56      not drawn
+tt_025C_1v80  255.66     152.25     393.96     303.48     99.07      152.25
+ss_100C_1v60  413.99     240.01     623.90     483.92     152.46     240.01
+ss_n40C_1v60  428.74     250.35     797.10     623.33     154.19     250.35
+ff_n40C_1v95  181.85     117.41     277.46     215.56     77.90      117.41
 ============  =========  =========  =========  =========  =========  =========
 
-Across 30 mismatch samples at ff_n40C_1v95 (seeds 1 to 30) the margin on the
-schematic runs from 72.19 ps (sample 15) to 84.81 ps, with a standard
-deviation of 3.07 ps, and meets the row's 20 ps. The fall of T from 1001,
-from tp to y1, is the tightest change in every sample, as the study expects.
-The race of that case itself, from tb to y1b at m2, is 124.94 ps without
-mismatch.
+Across 30 mismatch samples at ff_n40C_1v95 (seeds 1 to 30) the margin of the
+extracted cell runs from 102.82 ps (sample 23) to 129.36 ps, with a standard
+deviation of 5.82 ps, and meets the row's 20 ps. On the schematic the same
+samples give 72.1 ps (sample 15) to 85.78 ps. The fall of T from 1001, from
+tp to y1, is the tightest change at every corner, as the study expects. The
+extracted cell is slower than its schematic in every stage, and most in y1
+and y2, whose wires cross the cell.
 
 If n1 and m2 were counted as state variables, the fall of T from 1001 would
-be measured from tp to n1. That gives 15.63 ps without mismatch and 11.23 ps
-in sample 15, under the row's 20 ps. n1 falls on tb, only a little after tp,
-but tp cannot reach n1 while y1 = 0, and its fall at m2 removes a pull-down
-path that y2 & y1b still holds, so no gate meets a late branch in that case.
+be measured from tp to n1. On the extracted cell at ff_n40C_1v95 that gives
+16.89 ps without mismatch, under the row's 20 ps. n1 falls on tb, only a
+little after tp, but tp cannot reach n1 while y1 = 0, and its fall at m2
+removes a pull-down path that y2 & y1b still holds, so no gate meets a late
+branch in that case.
+
+The planted fault ``tests/faults/slow_fork.patch`` draws both inverters of
+the fork with 1 um channels. The fork then settles after the state feedback,
+and on the schematic at ff_n40C_1v95 the rise of T from 0011 gives
+-48.56 ps. signoff's faults check applies it as the entry slow_fork and
+expects spec row toggle_margin to fail.
 
 The figure is cross-checked by ``tests/test_toggle_margin.py``. It runs the
 second deck ``benches/toggle/gals12t__tff_1.check.sp``, which drives T with
 pulse sources and writes the waveforms, reads every crossing by
 interpolation, and holds each crossing and margin to the bench's within
 0.1 ps. Both decks run with signoff's ngspice settings on the kit's ff
-section. The crossings of the second deck at ff_n40C_1v95 are given below in
-ps from the start of each ramp of T, and they equal the bench's.
+section and the schematic. The bench's crossings on the schematic at
+ff_n40C_1v95 are given below in ps from the start of each ramp of T.
 
 =========  ======  ======  ========  ========  ======
 Change     tb      tp      n1 or m2  y1 or y2  Margin
 =========  ======  ======  ========  ========  ======
-Rise 0000  71.38   114.22  157.38    213.35    99.13
-Fall 1001  109.27  132.17  147.80    209.73    77.56
-Rise 0011  71.37   104.34  262.85    289.93    185.59
-Fall 1010  108.75  132.59  203.05    240.82    108.23
+Rise 0000  71.40   115.12  161.00    217.57    102.45
+Fall 1001  109.20  134.72  149.26    212.62    77.90
+Rise 0011  71.35   103.65  262.10    289.41    185.76
+Fall 1010  108.73  132.72  227.07    265.14    132.42
 =========  ======  ======  ========  ========  ======
 
 5.5 Recovery of the clear
