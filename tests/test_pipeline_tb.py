@@ -139,6 +139,15 @@ def test_producers_without_turn_fire_the_skew_assertion(tmp_path):
     assert {text[:4] for text in skews} == {"req0", "req1"}
 
 
+def test_parity_that_never_toggles_fails_every_case(tmp_path):
+    result = make(copy(tmp_path, "parity_stuck.patch"))
+    assert result.returncode != 0
+    passed, failures = verdict(result.stdout)
+    assert passed == 0
+    assert all(re.match(r"parity 0 toggled 0 times at the end, after 16 rising out_req", text)
+               for *_, text in failures)
+
+
 # ----------------------------------------------------------------------------
 # Limits
 # ----------------------------------------------------------------------------

@@ -4,7 +4,7 @@
 
 `timescale 1ns / 1ps
 
-module pipeline (clr, req0, req1, out_ack, ack0, ack1, out_req, id);
+module pipeline (clr, req0, req1, out_ack, ack0, ack1, out_req, parity, id);
   input        clr;
   input        req0;
   input        req1;
@@ -12,6 +12,7 @@ module pipeline (clr, req0, req1, out_ack, ack0, ack1, out_req, id);
   output       ack0;
   output       ack1;
   output       out_req;
+  output       parity;
   output [1:0] id;
 
   wire request;
@@ -51,6 +52,13 @@ module pipeline (clr, req0, req1, out_ack, ack0, ack1, out_req, id);
   gals12t__inv_1        u_s2_ackb (.A(out_ack), .Y(s3_ackb));
   gals12t__rendezvous_1 u_s2_join (.A(s2_req), .B(s3_ackb), .CLR(clr), .Z(s2_event));
   gals12t__branch_1     u_s2_fork (.A(s2_event), .X1(s2_ack), .X2(out_req));
+
+  // ---------------------------------------------------------------------------
+  // Token parity
+  // ---------------------------------------------------------------------------
+
+  // toggles on every rising edge of out_req, that is on every second token
+  gals12t__tff_1 u_parity (.T(out_req), .CLR(clr), .Q(parity));
 
   // ---------------------------------------------------------------------------
   // Block code

@@ -43,6 +43,7 @@ module pipeline_tb;
   reg        out_ack = 1'b0;
   wire [1:0] acknowledge;
   wire       out_req;
+  wire       parity;
   wire [1:0] id;
 
   pipeline dut (
@@ -53,6 +54,7 @@ module pipeline_tb;
     .ack0    (acknowledge[0]),
     .ack1    (acknowledge[1]),
     .out_req (out_req),
+    .parity  (parity),
     .id      (id)
   );
 
@@ -66,6 +68,7 @@ module pipeline_tb;
   real    last_change [0:1];
 
   integer turn, sent, acknowledged, delivered, consumed, port_events;
+  integer out_rises, parity_toggles;
   integer turn_seed, delay_seed;
   reg     armed = 1'b0;
   string  reason;
@@ -129,6 +132,10 @@ module pipeline_tb;
       else
         delivered = delivered + 1;
     end
+
+  // token parity: one toggle of the T flip-flop for each rising out_req
+  always @(posedge out_req) if (armed) out_rises = out_rises + 1;
+  always @(parity)          if (armed) parity_toggles = parity_toggles + 1;
 
   always @(out_ack)
     if (armed) begin
@@ -223,7 +230,9 @@ module pipeline_tb;
 
   task power_up(input integer first, input integer second);
     begin
-      armed   = 1'b0;
+      armed          = 1'b0;
+      out_rises      = 0;
+      parity_toggles = 0;
       clr     = 1'b0;
       request = 2'b00;
       out_ack = 1'b0;
@@ -239,6 +248,12 @@ module pipeline_tb;
         1:       dut.u_s2_join.state = 1'b1;
         default: dut.u_s2_join.state = 1'bx;
       endcase
+      // the T flip-flop takes each power-up state over the nine cases
+      case ((first + second) % 3)
+        0:       dut.u_parity.state = 1'b0;
+        1:       dut.u_parity.state = 1'b1;
+        default: dut.u_parity.state = 1'bx;
+      endcase
       clr = 1'b1;
       #(CLEAR_WIDTH);
       clr = 1'b0;
@@ -252,6 +267,9 @@ module pipeline_tb;
                      when, request, acknowledge, out_req, out_ack));
     else if (id !== 2'b10)
       fail($sformatf("id is %b %s", id, when));
+    else if (parity !== out_rises % 2 || parity_toggles !== out_rises)
+      fail($sformatf("parity %b toggled %0d times %s, after %0d rising out_req",
+                     parity, parity_toggles, when, out_rises));
   endtask
 
   function complete;
