@@ -255,8 +255,7 @@ clear is written as ``(posedge CLR => (Q +: 1'b0))``, with the fall delay
 alone (negedge for a positive-unate clear, and 1'b1 with the rise delay for
 a preset). Yosys refuses the ``-:`` polarity, so it is not used.
 tests/test_specify.py holds the committed models to the committed typical
-file. The model of gals12t__tff_1 has no block yet, because the committed
-typical file does not hold the cell, and ``make lib`` writes it.
+file.
 
 5. Cross-check
 ==============

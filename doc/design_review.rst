@@ -56,10 +56,11 @@ uses/ items fail. The block gains a token-parity tff_1 and a named constant
 from tie_1.
 
 The routed pipeline uses every drawn row cell (merge_1, inv_1, buf_2,
-branch_1, rendezvous_1, tie_1, the tap and the four fills), and signoff
-routed passes uses/ for each. tie_1 drives the block code id (section 3 of
-doc/pipeline.rst). tff_1, transfer_1, dffdet_1 and dff2_1 are not drawn or
-in the block yet, so the finding stays open under review:R2.
+branch_1, rendezvous_1, tff_1, tie_1, the tap and the four fills), and
+signoff routed passes uses/ for each. tie_1 drives the block code id
+(section 3 of doc/pipeline.rst), and tff_1 gives the token parity of the
+requests that leave stage 2. transfer_1, dffdet_1 and dff2_1 are not drawn
+or in the block yet, so the finding stays open under review:R2.
 
 1.3 R3, power-up state of the Rendezvous
 ----------------------------------------
@@ -100,9 +101,8 @@ Transfer element's two flip-flops), and the flow-table test flags one change
 against three. The assumption is stated in doc/hazards.rst, section 5.4, and
 a flagged element without one fails (tests/test_hazards.py). The least
 margin of the bench tff_race over 30 mismatch samples at ff_n40C_1v95 is
-102.82 ps on the extracted cell, against the row's 20 ps (``signoff sim
-signoff/gals12t.toml tff_race --corner ff_n40C_1v95``, doc/hazards.rst,
-section 5.4), and signoff's spec check runs the same row. The planted fault
+107.24 ps on the extracted cell, against the row's 20 ps, in signoff's spec
+check (``signoff run signoff/gals12t.toml``, doc/hazards.rst, section 5.4). The planted fault
 slow_fork, which draws the fork's inverters with 1 um channels, must fail the
 row in signoff's faults check. The finding is closed.
 

@@ -394,15 +394,15 @@ extracted cell.
 ============  =========  =========  =========  =========  =========  =========
 Corner        Rise 0000  Fall 1001  Rise 0011  Fall 1010  Schematic  Extracted
 ============  =========  =========  =========  =========  =========  =========
-tt_025C_1v80  255.66     152.25     393.96     303.48     99.07      152.25
-ss_100C_1v60  413.99     240.01     623.90     483.92     152.46     240.01
-ss_n40C_1v60  428.74     250.35     797.10     623.33     154.19     250.35
-ff_n40C_1v95  181.85     117.41     277.46     215.56     77.90      117.41
+tt_025C_1v80  256.59     152.22     394.76     303.57     99.07      152.22
+ss_100C_1v60  415.35     239.94     625.12     484.04     152.46     239.94
+ss_n40C_1v60  430.40     250.35     798.23     623.48     154.19     250.35
+ff_n40C_1v95  182.62     117.44     278.05     215.63     77.90      117.44
 ============  =========  =========  =========  =========  =========  =========
 
 Across 30 mismatch samples at ff_n40C_1v95 (seeds 1 to 30) the margin of the
-extracted cell runs from 102.82 ps (sample 23) to 129.36 ps, with a standard
-deviation of 5.82 ps, and meets the row's 20 ps. On the schematic the same
+extracted cell runs from 107.24 ps (sample 30) to 131.8 ps in ``signoff run
+signoff/gals12t.toml``, and meets the row's 20 ps. On the schematic the same
 samples give 72.1 ps (sample 15) to 85.78 ps. The fall of T from 1001, from
 tp to y1, is the tightest change at every corner, as the study expects. The
 extracted cell is slower than its schematic in every stage, and most in y1
@@ -410,7 +410,7 @@ and y2, whose wires cross the cell.
 
 If n1 and m2 were counted as state variables, the fall of T from 1001 would
 be measured from tp to n1. On the extracted cell at ff_n40C_1v95 that gives
-16.89 ps without mismatch, under the row's 20 ps. n1 falls on tb, only a
+16.92 ps without mismatch, under the row's 20 ps. n1 falls on tb, only a
 little after tp, but tp cannot reach n1 while y1 = 0, and its fall at m2
 removes a pull-down path that y2 & y1b still holds, so no gate meets a late
 branch in that case.
@@ -418,8 +418,9 @@ branch in that case.
 The planted fault ``tests/faults/slow_fork.patch`` draws both inverters of
 the fork with 1 um channels. The fork then settles after the state feedback,
 and on the schematic at ff_n40C_1v95 the rise of T from 0011 gives
--48.56 ps. signoff's faults check applies it as the entry slow_fork and
-expects spec row toggle_margin to fail.
+-48.56 ps. signoff's faults check applies it as the entry slow_fork, builds
+its layout and extracts it, and the row failed there with -203.75 ps to
+-164.3 ps over the 30 samples.
 
 The figure is cross-checked by ``tests/test_toggle_margin.py``. It runs the
 second deck ``benches/toggle/gals12t__tff_1.check.sp``, which drives T with

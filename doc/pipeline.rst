@@ -17,7 +17,9 @@ and enters stage 1. Each stage joins its request with the inverted
 acknowledge of the next stage in a Rendezvous element, and a Branch element
 sends the Rendezvous output back as the stage's acknowledge and forward as
 the next stage's request. Stage 2's forward output is the block's
-``out_req``, and the consumer answers on ``out_ack``.
+``out_req``, and the consumer answers on ``out_ack``. A T flip-flop on
+``out_req`` toggles ``parity`` on every rising edge, that is on every second
+token that leaves stage 2, and ``clr`` clears it.
 
 Each producer gets its own acknowledge, stage 1's acknowledge xor the other
 producer's request, through one more Merge element each. A producer's
@@ -41,6 +43,7 @@ u_s1_fork       gals12t__branch_1      stage 1's acknowledge and stage 2's reque
 u_s2_join       gals12t__rendezvous_1  stage 2, cleared by ``clr``
 u_s2_ackb       gals12t__inv_1         inverts ``out_ack`` for stage 2
 u_s2_fork       gals12t__branch_1      stage 2's acknowledge and ``out_req``
+u_parity        gals12t__tff_1         token parity ``parity``, cleared by ``clr``
 u_id            gals12t__tie_1         block code ``id``
 ==============  =====================  ==================================================
 
@@ -66,6 +69,7 @@ req0, req1   input      two-phase requests of producers 0 and 1
 ack0, ack1   output     two-phase acknowledges of producers 0 and 1
 out_req      output     two-phase request to the consumer
 out_ack      input      two-phase acknowledge from the consumer
+parity       output     toggles on every rising edge of ``out_req``, 0 after ``clr``
 id[1:0]      output     block code, 2'b10
 ===========  =========  ========================================================
 
@@ -118,19 +122,20 @@ Figure                      Value
 ==========================  =====================================================
 Die                         73.60 by 40.80 um
 Core                        64.40 by 32.64 um (140 sites by 8 rows)
-Instances                   190, of which 13 logic cells, 36 taps and 141 fills
-Utilisation                 15.1 % of the core, taps included
-Routed wire length          194.16 um
-Flow duration               3.5 s in OpenROAD and 0.4 s in the GDS writer
+Instances                   192, of which 14 logic cells, 36 taps and 142 fills
+Utilisation                 18.2 % of the core, taps included
+Routed wire length          310.27 um
+Flow duration               3.6 s in OpenROAD and 0.4 s in the GDS writer
 ==========================  =====================================================
 
-The utilisation follows from the cell widths: 97 sites of logic cells and
-36 taps of 2 sites are 169 of the core's 1,120 sites, and
+The utilisation follows from the cell widths: 132 sites of logic cells and
+36 taps of 2 sites are 204 of the core's 1,120 sites, and
 ``tests/test_pipeline_flow.py`` holds the printed figures to the DEF. signoff's routed check found no
-violation in KLayout's or Magic's DRC of the block and matched 106 devices
+violation in KLayout's or Magic's DRC of the block and matched 145 devices
 in LVS (3 merge_1 of 10, 4 inv_1 of 2, buf_2 10, 2 rendezvous_1 of 16,
-2 branch_1 of 12, tie_1 2). Timing, antennas and density are not checked
-on the block. No Liberty file exists yet, so the flow places and routes
+2 branch_1 of 12, tff_1 39, tie_1 2). Timing, antennas and density are not
+checked on the block. The flow does not read the Liberty files yet, so it
+places and routes
 without timing. The project's latch-up distance check on the routed block
 is not written yet (``check:latchup``).
 
@@ -139,8 +144,9 @@ is not written yet (``check:latchup``).
 
 ``flow/pipeline/pipeline_tb.v`` runs the block's netlist with the library's
 Verilog models in Icarus (``make testbench``). Each case powers up with each
-Rendezvous state at 0, 1 or unknown (nine combinations), asserts ``clr`` for
-5 ns, releases it and checks that the block is idle with ``id`` at 2'b10.
+Rendezvous state at 0, 1 or unknown (nine combinations), with the T flip-flop
+at 0, 1 or unknown in turn, asserts ``clr`` for 5 ns, releases it and checks
+that the block is idle with ``id`` at 2'b10 and ``parity`` at 0.
 The two producers then send 32 events in one of five orders, which are
 listed below, while the consumer acknowledges after a delay that varies
 from 0 to 6 ns.
@@ -160,7 +166,8 @@ holds a turn token, and passes the token on once its event is acknowledged.
 The testbench checks that every event is acknowledged exactly once and in
 the order sent, that no acknowledge toggles without a request, that the n-th
 event leaves at ``out_req`` only after it was sent, and that the block is
-idle at the end. It asserts that ``req0`` and ``req1`` never change within
+idle at the end with ``parity`` toggled once for each rising ``out_req``.
+It asserts that ``req0`` and ``req1`` never change within
 two Merge delays of each other. The cell models carry no delays until the
 Liberty files exist, so the Merge delay is a parameter of the testbench,
 0.403 ns. This is the slowest of the four merge_1 arcs in doc/sizing.rst (A
@@ -177,10 +184,11 @@ project and check that each one is reported. A Rendezvous model without its
 clear fails 40 of 45 cases, a producer acknowledge without its Merge and a
 stage acknowledge taken from the wrong Branch output fail all 45, and a
 producer that ignores the turn token trips the skew assertion. The first of
-these is also a signoff fault (``rendezvous_ignores_clear``).
+these is also a signoff fault (``rendezvous_ignores_clear``). A T
+flip-flop model that never toggles fails all 45 on the parity check.
 
-The testbench does not yet check data values, run with the slow and fast
-corners' delays or read the token parity output, because the registers,
-the Liberty files and gals12t__tff_1 are not built yet. On zero-delay
+The testbench does not yet check data values or run with the slow and fast
+corners' delays, because the registers are not built yet and the models'
+delays come from the typical Liberty file only. On zero-delay
 models the two outputs of a Branch element are identical, so swapping them
 is not caught.

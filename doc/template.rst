@@ -213,7 +213,7 @@ gals12t__buf_2         10           5        3.54        8      drawn, estimate 
 gals12t__tie_1         2            2        1.60        4      drawn, estimate 4
 gals12t__branch_1      12           6        4.72        10     drawn, estimate 11
 gals12t__rendezvous_1  16           9        5.70        13     drawn, estimate 13
-gals12t__tff_1         39           20       15.96       34     drawn, estimate 35
+gals12t__tff_1         39           20       15.96       35     drawn, estimate 35
 gals12t__dffdet_1      36           18       13.00       29     estimate, 1 break, 7 routes
 gals12t__dff2_1        52           26       19.12       42     estimate, 2 breaks, 11 routes
 gals12t__transfer_1    114          59       50.14       109    floorplan, 3 tap columns
@@ -342,8 +342,8 @@ high        2.55         above the pad landings and below the PMOS landings
 m8 to m10   2.89 to 3.57 over the PMOS contacts
 ==========  ===========  =============================================================
 
-``gals12t__tff_1`` is the first cell drawn this way. It is 34 sites
-(15.64 um) wide, one site under its estimate. Its n1 gate has each series
+``gals12t__tff_1`` is the first cell drawn this way. It is 35 sites
+(16.10 um) wide, as estimated. Its n1 gate has each series
 chain of the schematic ordered so that both of its inner nodes join on the
 li1 tracks, with the PMOS node ``n1_p1`` on an li1 jumper over the n1
 contact, and n1 leaves at the gate's right end to the y1 inverter. The m2
@@ -352,6 +352,9 @@ that m2 leaves to the y2 and Q inverters on the lower track and the PMOS
 node ``m2_p1`` takes a jumper too. The two PMOS strips with jumpers stand
 0.05 lower, which keeps 0.2 between the jumper and the contacts under it.
 The inverters for y1, y1b, tb, tp and clrb stand between the two gates, so
-that every input of a gate arrives from one side. Without its Q inverter
-(two columns, 1.13 um) the cell is 32 sites, the flip-flop block of the
-Transfer element's floorplan (section 5.3).
+that every input of a gate arrives from one side. The clrb inverter stands
+one site further out than its diffusion needs, so that the CLR pin keeps
+clear of the met1 landing on its pad and the router reaches it. Without its
+Q inverter (two columns, 1.13 um) and that site, the cell is 32 sites, the
+flip-flop block of the Transfer element's floorplan (section 5.3), whose
+inner T and CLR have no pins.

@@ -42,8 +42,8 @@ def draw(tmp_path, *args, **kwargs):
 def test_flip_flop_is_within_budget_and_clean(tmp_path):
     drawing = columns.generate(NAME)
     outline = drawing.region("areaid").bbox()
-    assert outline.width() == template.width(34)
-    assert 34 <= budget.cell(NAME).sites
+    assert outline.width() == template.width(35)
+    assert 35 <= budget.cell(NAME).sites
     path = tmp_path / f"{NAME}.gds"
     drawing.write(path)
     assert [f.line(NAME) for f in yieldcheck.check(path, NAME).findings] == []
