@@ -227,15 +227,6 @@ def fake_ngspice(folder, text, code):
     return f"{folder}{os.pathsep}{os.environ['PATH']}"
 
 
-@pytest.fixture
-def models(tmp_path, monkeypatch):
-    library = tmp_path / "pdk" / runs.MODELS
-    library.parent.mkdir(parents=True)
-    library.write_text("* models\n")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
-    return tmp_path
-
-
 def test_failed_ngspice_run_fails(models, monkeypatch):
     monkeypatch.setenv("PATH", fake_ngspice(models / "bin", "Error: unknown subckt: x0", 1))
     with pytest.raises(CharacteriseError, match="ngspice exit code 1: Error: unknown subckt"):

@@ -240,15 +240,6 @@ def fake_ngspice(folder, printed, dies=False):
     return f"{folder}{os.pathsep}{os.environ['PATH']}"
 
 
-@pytest.fixture
-def models(tmp_path, monkeypatch):
-    library = tmp_path / "pdk" / runs.MODELS
-    library.parent.mkdir(parents=True)
-    library.write_text("* models\n")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
-    return tmp_path
-
-
 def one_trial(models, monkeypatch, printed, dies=False):
     monkeypatch.setenv("PATH", fake_ngspice(models / "bin", printed, dies))
     tff = flop()
