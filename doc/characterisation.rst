@@ -375,3 +375,11 @@ came to 1,316 s, the measured run brings the first release to about 1,640 s
 on two cores. That is over the stage's 25 minutes, so the flip-flops' table
 runs must be made shorter before transfer_1, dffdet_1 and dff2_1 are
 characterised.
+
+With the drawn and extracted T flip-flop, the liberty stage of a CI run on a
+fresh clone, pinned to two cores (commit fa2523b), took 733.0 s for the
+twelve drawn cells, against 195.7 s for the eleven before it, so the T
+flip-flop alone costs about 537 s. If the other sequential cells cost as
+much per transistor (about 13.8 s), the first release comes to about
+3,500 s, well over the stage's 25 minutes and close to CI's whole hour.
+This stands open under study:characterisation_time.

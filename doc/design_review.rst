@@ -29,7 +29,7 @@ R7   medium    Two-licon gate pads do not fit one site       Gate licons may be 
 R8   medium    Two-mcon landing 0.13 from next-track wire    li1 routing, no landings on next tracks     signoff drc, make yield                closed
 R9   medium    One-site tap joins li1 to met1 by one mcon    Two-site tap, met1 rails in one-site cells  make yield                             closed
 R10  high      transfer_1 may exceed the tap distance        56-site budget, tap columns otherwise       make budget                            review:T1
-R11  medium    Characterisation takes about 48 core-minutes  Batched runs, bisection, 25-minute stage    characterise.benchmark on two cores    closed
+R11  medium    Characterisation takes about 48 core-minutes  Batched runs, bisection, 25-minute stage    characterise.benchmark on two cores    study:characterisation_time
 R12  medium    hvt PMOS slower cold than hot at 1.6 V        ss_n40C_1v60 as a fourth corner             signoff logic, liberty and arcs        review:R12
 ===  ========  ============================================  ==========================================  =====================================  ==========================
 
@@ -181,6 +181,12 @@ the first release comes to 13.8 minutes on two cores, and to 22.3 minutes
 from a slower run while the machine was shared, both within the 25-minute
 stage (doc/characterisation.rst, section 6). The projection is measured
 again when the sequential cells are characterised.
+
+The first sequential cell overturns that projection. With gals12t__tff_1
+drawn, the liberty stage of a fresh-clone CI run on two cores took 733.0 s,
+and the flip-flop alone about 537 s, so the first release projects to about
+58 minutes at the same cost per transistor. The finding's fix is not yet
+enough, and the figure stands open again under study:characterisation_time.
 
 1.12 R12, cold slow corner
 --------------------------

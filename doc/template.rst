@@ -68,12 +68,12 @@ the yield check (``make yield``), which writes the least value of every
 project rule to ``doc/yield.rst``. The least values of the two well rules
 over the library are given below.
 
-=====================  ================================  =======  =====  =================================
+=====================  ================================  =======  =====  =================================================
 Rule                   Distance                          Project  Least  Cells
-=====================  ================================  =======  =====  =================================
-ndiff.nwell.spacing    N+ diffusion to nwell             0.40     0.74   gals12t__rendezvous_1
-nwell.pdiff.enclosure  nwell enclosure of P+ diffusion   0.25     0.325  gals12t__buf_2, gals12t__branch_1
-=====================  ================================  =======  =====  =================================
+=====================  ================================  =======  =====  =================================================
+ndiff.nwell.spacing    N+ diffusion to nwell             0.40     0.645  gals12t__tff_1
+nwell.pdiff.enclosure  nwell enclosure of P+ diffusion   0.25     0.325  gals12t__buf_2, gals12t__branch_1, gals12t__tff_1
+=====================  ================================  =======  =====  =================================================
 
 The least enclosure of P+ diffusion lies at the cell's side, where the
 diffusion is 0.135 from the edge and the nwell reaches 0.19 past it. In a
