@@ -73,12 +73,23 @@ gals12t__tff_1 is written as the kit writes sky130_fd_sc_hd__dfrtp_1, with
 the clear active high. T carries ``clock : "true"``. Its arc to Q has
 timing_type rising_edge and is non-unate: cell_rise is taken from the state
 before the edge with Q = 0 and cell_fall from the state with Q = 1, both with
-CLR low. CLR has a clear arc (negative unate, Q falling), taken from the
-slower of the two states that hold Q = 1, with T low and with T high. The
+CLR low. CLR has two clear arcs (negative unate, Q falling), one for each
+level of T, with ``when : "!T"`` and ``when : "T"``, each taken from the
+state that holds Q = 1 at that level. The two states give delays within a
+few ps of each other over much of the grid but different transitions. At
+the typical corner, 33 fF and a CLR slew of 0.1225 ns, the
+tff_clear_transition bench (section 3.1) gives 353.9 ps and 133.8 ps with T
+low against 353.6 ps and 118.9 ps with T high, so one arc taken from the
+slower state would misstate the other's transition by over 10 %. The
 falling edges of T and CLR move no output. CLR carries recovery_rising and
-removal_rising against T, and T and CLR carry min_pulse_width groups (section
-3.6). A function file may hold a [state] table for a statetable or an [ff]
-table with node, complement, clocked_on, next_state and clear, never both.
+removal_rising against T, and T and CLR carry min_pulse_width groups
+(section 3.6).
+
+A function file may hold a [state] table for a statetable or an [ff] table
+with node, complement, clocked_on, next_state and clear, never both. A
+[held] table gives the level of inner nets in every stable state, as a
+function of the inputs and the state, for the operating points of section
+3.6. gals12t__tff_1 holds y2 = IQ and y1 = IQ ^ T.
 
 3. Method
 =========
@@ -94,6 +105,22 @@ with the largest delay at that grid point, whose transition and energy are
 taken with it. A state cell is brought to each state by a path of input
 vectors from a state that its inputs force (for the Rendezvous, CLR = 1 or
 A = B), one input change at a time.
+
+The path reaches each state a few ns before the edge, so nets that no
+transistor drives in that state still carry charge from the path. The
+tff_clear_transition bench (``python -m gals12t.clear transition``) checks
+the clear arcs of gals12t__tff_1 against side states held as a chip holds
+them. It solves the operating point with y1 and y2 held at the state's
+levels (ngspice's ``.ic`` without ``uic``), runs every point of the 7 by 7
+grid from T low and T high at once, and counts the table entries whose
+delay or transition misses the held state's by more than 5 % or 2 ps.
+Where a group allows two side states whose delays lie within that
+tolerance of each other, the table must hold the larger transition. Its
+spec row, tff_clear_transition, requires no miss at any corner. In the runs
+of ``signoff sim signoff/gals12t.toml tff_clear_transition --corner C`` on
+the committed files, the largest difference was 3.9 %, the transition with
+T low at ss_100C_1v60 and 13.5 fF (118.7 ps in the table against 123.6 ps
+held).
 
 3.2 Index grids
 ---------------
@@ -197,32 +224,52 @@ T      min_pulse_width  T            fall_constraint   from T falling to T risin
 
 Recovery is the least time by which CLR must fall before T rises for the
 edge of T to toggle Q. Removal is the least time by which CLR must fall
-after T rises for that edge to be ignored, so that Q stays at 0. Both start
-from T = 0 with CLR high. The cell cannot take the edge both ways, so the
-removal is close to the recovery with its sign changed and is negative
-where the recovery is positive. A pulse width is the least width of a pulse
-whose outputs end as its two edges say. A high pulse on T toggles Q from
-either state, a low pulse on T is followed by a toggle on its rising edge,
-and a CLR pulse clears Q = 1 with T low and with T high. The table gives the
-greater of the two states at each point. Recovery and removal are 3 by 3
-tables indexed as the kit's vio_3_3_1 template (index_1 T's slew, index_2
-CLR's slew), and pulse widths are 3-point tables indexed as constraint_3_0_1,
-at the slews 0.01, 0.5 and 1.5 ns. The two edges of a pulse are added and
-clipped to the rails, so a pulse narrower than its ramps is a triangle that
-never reaches the rails. This is why the widths at 0.5 and 1.5 ns can lie
-below slew / 0.6.
+after T rises for that edge to be ignored, so that Q stays at 0. Both races
+start from T = 0 with CLR high, and each is searched after three histories
+of the clear. In the first, CLR has been high since the operating point. In
+the other two, CLR rises with its table slew from T = 0 and Q = 0 or Q = 1,
+each held, and stays high for a hold from the 50 % point of its rise to the
+start of the race's first edge. A held state is the operating point solved
+with the [held] nets at their levels and then let go (ngspice's ``.ic``
+without ``uic``), which is where a long hold leaves every other node. The
+hold is CLR's min_pulse_width at its slew, or the window of section 3.4 at
+the least load where CLR's rise clears Q, so that every race starts from
+Q = 0 settled.
+
+CLR's rise leaves charge on the pull-down stack of m2, which no transistor
+drives while CLR is high and which leaks away only slowly. After a short
+clear from Q = 0 the cell therefore leaves the clear sooner than after an
+endless one, which makes the removal later, and after a clear from Q = 1 it
+toggles later, which makes the recovery later. A shorter hold leaves more of
+that charge, and the clear that has been high since the operating point
+stands for the longest hold. The table takes, at each point, the latest of
+the three boundaries. The cell cannot take the edge both ways, so the
+removal never lies below the recovery with its sign changed.
+
+A pulse width is the least width of a pulse whose outputs end as its two
+edges say. A high pulse on T toggles Q from either state, a low pulse on T
+is followed by a toggle on its rising edge, and a CLR pulse clears Q = 1
+with T low and with T high. The table gives the greater of the two states at
+each point. Recovery and removal are 3 by 3 tables indexed as the kit's
+vio_3_3_1 template (index_1 T's slew, index_2 CLR's slew), and pulse widths
+are 3-point tables indexed as constraint_3_0_1, at the slews 0.01, 0.5 and
+1.5 ns. The two edges of a pulse are added and clipped to the rails, so a
+pulse narrower than its ramps is a triangle that never reaches the rails.
+This is why the widths at 0.5 and 1.5 ns can lie below slew / 0.6.
 
 A trial passes when, at the reading time, every output lies within 10 % of
-the supply of the level that the two edges in their stated order give.
-Where that level equals the output's level before the first edge (the
-removal), the output must also never cross half the supply after the first
-edge begins. The reading time is the end of the later ramp plus the window
-of the delay runs at the least load (section 3.4). Q carries 0.5 fF, the
-least load of the delay tables.
+the supply of the level that the two edges in their stated order give. Where
+that level equals the output's level before the first edge (the removal),
+the output must also never cross half the supply after the first edge
+begins. An output that does not lie within 10 % of the supply of its level
+when the race begins is an error. The reading time is the end of the later
+ramp plus the window of the delay runs at the least load (section 3.4). Q
+carries 0.5 fF, the least load of the delay tables.
 
 The boundary is searched by bisection in one ngspice process per cell and
-corner, which reads the models once and runs each trial as the result of the
-last one asks (ngspice in pipe mode). Each search checks both ends of its
+corner, and one more for each held state of section 3.6's histories. Each
+reads the models once and runs each trial as the result of the last one
+asks (ngspice in pipe mode). Each search checks both ends of its
 bracket first. A bracket whose ends both pass or both fail is moved
 outwards, doubling its width, at most 6 times and never past 5 ns. A search
 that still holds no boundary, or whose low end passes while its high end
@@ -232,13 +279,27 @@ passing end is kept. The first point of a table starts from a bracket of
 +-0.512 ns, and every later point from its neighbours: a plane through three
 found points with +-8 ps, or the nearest point with +-8 ps plus a quarter of
 the change in ramp. A removal starts from its recovery with the sign changed,
-and the second state of a pulse from the first state's width.
+and the second state of a pulse from the first state's width. Each history
+of a recovery or removal is tried at the latest boundary found so far at
+the point, and is searched above it only where it fails there. The deck of
+a held state's process holds that state's ``.ic`` line.
 
 The Liberty value is the passing end plus a margin of 2 ps or 2 % of its
 magnitude, whichever is larger. The value therefore lies past the true
 boundary by the margin plus at most the final bracket width, and is never
 padded further. signoff's arcs check requires the cell to work at the value
 and to be disturbed 30 % short of it, which this margin leaves room for.
+
+The tff_clear_race bench (``python -m gals12t.clear race``) checks every
+recovery and removal point of a corner's file apart from the characteriser.
+It lets CLR rise from Q = 0 and from Q = 1 held, with T low, holds it high
+for 5 ns, and runs each race at the table value moved by 5 % or 2 ps towards
+more time, with a largest time step of 5 ps. It counts the points at which
+either cell misses and searches the boundary of each miss. Its spec row,
+tff_clear_race, requires no miss at any corner, and the runs of ``signoff
+sim signoff/gals12t.toml tff_clear_race --corner C`` on the committed files
+found none. The bench does not run the shorter holds down to CLR's
+min_pulse_width, nor a clear that rises with T high and T falling under it.
 
 4. Verilog delays
 =================
@@ -249,13 +310,13 @@ marks the block as generated. Each path (PIN => OUTPUT) takes its rise and
 fall delay from the cell_rise and cell_fall tables at the fourth slew
 (0.1225 ns) and the standard load (13.5 fF), the larger of two groups where
 a pin has two (merge_1's two senses, rendezvous_1's clear and release of
-CLR). An arc whose groups are all rising_edge is written as an edge path,
-``(posedge T => (Q : T))``, with both delays. An arc whose groups are all
-clear is written as ``(posedge CLR => (Q +: 1'b0))``, with the fall delay
-alone (negedge for a positive-unate clear, and 1'b1 with the rise delay for
-a preset). Yosys refuses the ``-:`` polarity, so it is not used.
-tests/test_specify.py holds the committed models to the committed typical
-file.
+CLR, tff_1's clears with T low and with T high). An arc whose groups are all
+rising_edge is written as an edge path, ``(posedge T => (Q : T))``, with
+both delays. An arc whose groups are all clear is written as ``(posedge CLR
+=> (Q +: 1'b0))``, with the fall delay alone (negedge for a positive-unate
+clear, and 1'b1 with the rise delay for a preset). Yosys refuses the ``-:``
+polarity, so it is not used. tests/test_specify.py holds the committed
+models to the committed typical file.
 
 5. Cross-check
 ==============

@@ -6,12 +6,12 @@ import dataclasses
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from gals12t import liberty_reader
 from gals12t.characterise.model import CharacteriseError
+from gals12t.pipe import Pipe
 from gals12t.toggle import ERROR, FAILED, VALUE
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -171,72 +171,23 @@ def pwl(points, vdd):
     return " ".join(f"{moment:.12g} {share * vdd:.6g}" for moment, share in points)
 
 
-class Session:
-    """One ngspice process in pipe mode: the models are read once, and each
-    run alters the sources and runs its transient."""
+class Session(Pipe):
+    """The bench's deck in ngspice's pipe mode: the models are read once,
+    and each run alters the sources and runs its transient."""
 
     def __init__(self, text, folder, name):
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / f"{name}.sp").write_text(text)
-        self.log = open(self.folder / f"{name}.log", "w")
-        self.where = self.folder / f"{name}.log"
-        settings = dict(os.environ, OMP_NUM_THREADS="1")
-        try:
-            self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder, env=settings,
-                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                            stderr=subprocess.STDOUT, text=True, bufsize=1)
-        except FileNotFoundError:
-            self.log.close()
-            raise ClearError("ngspice is not on PATH") from None
-        self.number = 0
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{name}.sp").write_text(text)
+        super().__init__(folder, f"{name}.sp", f"{name}.log", MARKER, ClearError)
         self.runs = 0
         self.exchange([], "loading the deck")
-
-    def exchange(self, lines, what):
-        marker = f"{MARKER} {self.number}"
-        self.number += 1
-        try:
-            self.process.stdin.write("\n".join(lines + [f"echo {marker}"]) + "\n")
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            pass
-        received = []
-        for line in self.process.stdout:
-            self.log.write(line)
-            if line.strip() == marker:
-                return received
-            received.append(line)
-        self.log.flush()
-        tail = " | ".join(line.strip() for line in received[-3:])
-        raise ClearError(f"{self.where}: ngspice ended during {what}: {tail}")
 
     def run(self, lines, names, what):
         """Values of the named measurements of one transient."""
         self.runs += 1
         return parse(self.exchange(lines + ["print " + " ".join(names), "destroy all"], what), names,
                      f"{self.where}: {what}")
-
-    def close(self):
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.close()
-            except BrokenPipeError:
-                pass
-            for line in self.process.stdout:
-                self.log.write(line)
-            self.process.wait()
-        self.log.close()
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exception):
-        if self.process.poll() is None and exception[0] is not None:
-            self.process.kill()
-            self.process.wait()
-        self.close()
 
 
 def parse(lines, names, where):
@@ -388,7 +339,8 @@ def run_races(session, constraints, vdd):
 
 
 def race_report(rows, misses, title):
-    lines = [title, f"CLR rises {HOLD * 1e9:g} ns before T; a table value is tried moved by 5 % or 2 ps",
+    lines = [title, f"CLR rises {HOLD * 1e9:g} ns before T, and each table value is tried moved by 5 % or 2 ps "
+             f"towards more time",
              f"{'kind':<9} {'T slew':>7} {'CLR slew':>8} {'table ps':>9} {'tried ps':>9} {'held Q 0':>9} "
              f"{'held Q 1':>9}"]
     for race, verdicts, notes in rows:
@@ -464,7 +416,8 @@ def run_transitions(session, clears, vdd):
 
 
 def transition_report(rows, misses, title):
-    lines = [title, "held side states against each clear group; delay and transition may miss by 5 % or 2 ps",
+    lines = [title, "each clear group against the held side states, whose delay and transition it may miss "
+             "by 5 % or 2 ps",
              f"{'group':<6} {'CLR slew':>8} {'load fF':>8} {'T low':>17} {'T high':>17} {'table':>17}  verdict",
              f"{'':<6} {'ns':>8} {'':>8} {'delay, slew ps':>17} {'delay, slew ps':>17} {'delay, slew ps':>17}"]
     for clear, slew, load, measured, delay, transition, passes in rows:

@@ -436,10 +436,27 @@ def test_flip_flop_is_read_with_its_clock_and_clear():
     ("tff_no_clock.toml", r"\[ff\] takes node, complement, clocked_on, next_state and clear"),
     ("tff_unknown_clock.toml", "clock pin CLK is not an input"),
     ("tff_both.toml", r"a cell has a \[state\] or an \[ff\], not both"),
+    ("tff_held_port.toml", "held net 'Q' is a port or not a net name"),
+    ("tff_held_garbled.toml", "held net y2"),
 ])
 def test_garbled_flip_flop_description_fails(description, message):
     with pytest.raises(CharacteriseError, match=message):
         flop(description)
+
+
+@pytest.mark.parametrize("inputs, state, levels", [
+    ({"T": False, "CLR": False}, False, {"y1": False, "y2": False}),
+    ({"T": False, "CLR": False}, True, {"y1": True, "y2": True}),
+    ({"T": True, "CLR": False}, False, {"y1": True, "y2": False}),
+    ({"T": True, "CLR": False}, True, {"y1": False, "y2": True}),
+])
+def test_held_nets_follow_the_clock_and_state(inputs, state, levels):
+    assert flop().held_levels(inputs, state) == levels
+
+
+def test_cell_without_held_nets_cannot_be_held():
+    with pytest.raises(CharacteriseError, match=r"no \[held\] nets"):
+        cell().held_levels({"A": False, "B": False, "CLR": False}, False)
 
 
 def test_flip_flop_toggles_on_the_rising_clock_only():
@@ -463,10 +480,29 @@ def test_flip_flop_state_is_reached_through_a_clock_edge():
     assert path == [{"T": False, "CLR": True}, {"T": False, "CLR": False}, {"T": True, "CLR": False}]
 
 
-def test_flip_flop_arcs_are_a_rising_edge_and_a_clear():
-    found = [(group.pin, group.sense, group.kind, group.edges(), len(group.cases)) for group in model.groups(flop())]
-    assert found == [("T", "non_unate", "rising_edge", ["rise", "fall"], 2),
-                     ("CLR", "negative_unate", "clear", ["fall"], 2)]
+def test_flip_flop_arcs_are_a_rising_edge_and_a_clear_for_each_clock_level():
+    found = [(group.pin, group.sense, group.kind, group.edges(), group.when,
+              [dict(case.inputs)["T"] for case in group.cases]) for group in model.groups(flop())]
+    assert found == [("T", "non_unate", "rising_edge", ["rise", "fall"], None, [False, False]),
+                     ("CLR", "negative_unate", "clear", ["fall"], {"T": False}, [False]),
+                     ("CLR", "negative_unate", "clear", ["fall"], {"T": True}, [True])]
+
+
+def test_statetable_clear_stays_one_group():
+    found = [(group.kind, group.when, len(group.cases)) for group in model.groups(cell())
+             if group.pin == "CLR" and group.kind == "clear"]
+    assert found == [("clear", None, 3)]
+
+
+def test_clear_groups_are_written_with_their_when():
+    clear_low, clear_high = [group for group in model.groups(flop()) if group.kind == "clear"]
+    grid = [[0.3e-9] * 7 for _ in range(7)]
+    figures = dict(flop_figures(), loads={"Q": [0.5e-15 * (index + 1) for index in range(7)]},
+                   timing={"Q": [(clear_low, {"fall": (grid, grid)}), (clear_high, {"fall": (grid, grid)})]})
+    text = liberty.library(TYPICAL, [flop()], {"gals12t__tff_1": figures}, "test")
+    assert text.count("timing_type : clear;") == 2
+    assert 'timing_type : clear;\n                when : "!T";' in text
+    assert 'timing_type : clear;\n                when : "T";' in text
 
 
 def flop_figures(constraints=None):

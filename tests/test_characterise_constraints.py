@@ -204,8 +204,9 @@ def test_pulse_narrower_than_its_ramps_is_a_triangle():
     assert trial.waveform("T")[-1][1] == 0.0
 
 
-def values(final, high=None, low=None):
-    return {"f_q": final, "hi_q": final if high is None else high, "lo_q": final if low is None else low}
+def values(final, high=None, low=None, start=0.0):
+    return {"a_q": start, "f_q": final, "hi_q": final if high is None else high,
+            "lo_q": final if low is None else low}
 
 
 def test_moving_output_passes_only_within_ten_percent_of_its_rail():
@@ -219,6 +220,97 @@ def test_standing_output_fails_on_a_glitch_past_half():
     assert constraints.verdict(trial, values(0.1, high=0.89), 1.8)
     assert not constraints.verdict(trial, values(0.1, high=0.91), 1.8)
     assert not constraints.verdict(trial, values(0.181), 1.8)
+
+
+def test_output_not_settled_when_the_race_begins_is_an_error():
+    trial = Trial(race("removal"), [{"T": False, "CLR": True}], 0.0, (0.01e-9, 0.01e-9), 1e-9, 1e-9)
+    assert constraints.verdict(trial, values(0.1, start=0.179), 1.8)
+    with pytest.raises(CharacteriseError, match="Q is 0.181 V when the race begins, not settled at 0"):
+        constraints.verdict(trial, values(0.1, start=0.181), 1.8)
+
+
+# ----------------------------------------------------------------------------
+# Histories of the clear
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("kind", ["recovery", "removal"])
+def test_clear_rises_from_each_held_state_with_the_clock_low(kind):
+    found = constraints.histories(flop(), race(kind))
+    assert [(dict(entry.history[0]), entry.history[1]) for entry in found] == [
+        ({"T": False, "CLR": False}, False), ({"T": False, "CLR": False}, True)]
+    assert all(entry.kind == kind and entry.inputs == race(kind).inputs for entry in found)
+    assert not constraints.histories(flop(), found[0])
+
+
+def test_pulse_has_no_history():
+    pulse = next(entry for entry in constraints.races(flop()) if entry.kind == "pulse")
+    assert constraints.histories(flop(), pulse) == []
+
+
+@pytest.mark.parametrize("kind", ["recovery", "removal"])
+def test_clear_rises_with_its_own_slew_a_hold_before_the_race(kind):
+    held = constraints.histories(flop(), race(kind))[1]
+    path = flop().path_to(dict(held.history[0]), held.history[1])
+    slews = (1.5e-9, 0.01e-9) if held.first[0] == "CLR" else (0.01e-9, 1.5e-9)
+    trial = Trial(held, path, 100 * PS, slews, 1e-9, 1e-9, 2e-9)
+    rise = 1.5e-9 / 0.6
+    assert trial.anchor == pytest.approx(trial.settled + rise / 2 + 2e-9)
+    points = trial.waveform("CLR")
+    assert dict(points)[trial.settled] == 0.0
+    assert dict(points)[trial.settled + rise] == pytest.approx(1.0)
+    clear, toggle = trial.centres()
+    assert min(clear, toggle) - min(rise, 0.01e-9 / 0.6) / 2 >= trial.anchor - 1e-18
+
+
+@pytest.mark.parametrize("width, settle, hold", [(150 * PS, 1e-9, 1e-9), (1.2e-9, 1e-9, 1.2e-9)])
+def test_hold_covers_the_clear_of_a_moving_output(width, settle, hold):
+    low, high = constraints.histories(flop(), race("removal"))
+    widths = [width, 0.0, 0.0]
+    assert constraints.hold_of(flop(), low, widths, settle, 0) == width
+    assert constraints.hold_of(flop(), high, widths, settle, 0) == pytest.approx(hold)
+
+
+def test_hold_without_a_pulse_width_fails():
+    low = constraints.histories(flop(), race("removal"))[0]
+    with pytest.raises(CharacteriseError, match="no min_pulse_width of CLR"):
+        constraints.hold_of(flop(), low, None, 1e-9, 0)
+
+
+def worst_of(edges, found):
+    """Boundaries of two histories that pass from their edges (s, by point)."""
+    entry = race("removal")
+    extra = constraints.histories(flop(), entry)
+    calls = []
+
+    def run(history, point, gap, hold):
+        calls.append((history.history[1], point, gap))
+        return gap >= edges[history.history[1]][point]
+
+    holds = {(history, point): 0.0 for history in extra for point in found}
+    worst, count = constraints.worst_history(run, extra, holds, found, "removal")
+    return worst, count, calls
+
+
+@pytest.mark.parametrize("order", [(False, True), (True, False)])
+def test_worst_history_is_taken_in_either_order(order):
+    late, early = order
+    edges = {late: {(0, 0): 60 * PS}, early: {(0, 0): 45 * PS}}
+    worst, count, calls = worst_of(edges, {(0, 0): 40 * PS})
+    assert 60 * PS <= worst[(0, 0)] <= 60 * PS + constraints.RESOLUTION
+    assert count == len(calls)
+
+
+def test_history_that_passes_at_the_endless_boundary_costs_one_trial():
+    edges = {False: {(0, 0): 30 * PS}, True: {(0, 0): 35 * PS}}
+    worst, count, calls = worst_of(edges, {(0, 0): 40 * PS})
+    assert worst == {(0, 0): 40 * PS}
+    assert count == 2 and [gap for _, _, gap in calls] == [40 * PS, 40 * PS]
+
+
+def test_history_just_past_the_endless_boundary_is_searched():
+    edges = {False: {(0, 0): 40.2 * PS}, True: {(0, 0): 0.0}}
+    worst, _, _ = worst_of(edges, {(0, 0): 40 * PS})
+    assert 40.2 * PS <= worst[(0, 0)] <= 40.2 * PS + constraints.RESOLUTION
 
 
 # ----------------------------------------------------------------------------
@@ -249,27 +341,44 @@ def one_trial(models, monkeypatch, printed, dies=False):
 
 
 def test_session_reads_a_passing_trial(models, monkeypatch):
-    assert one_trial(models, monkeypatch, "f_q = 1.8\nhi_q = 1.8\nlo_q = 0")
+    assert one_trial(models, monkeypatch, "a_q = 0\nf_q = 1.8\nhi_q = 1.8\nlo_q = 0")
 
 
 def test_garbled_measurement_fails(models, monkeypatch):
     with pytest.raises(CharacteriseError, match="measurement f_q is garbled"):
-        one_trial(models, monkeypatch, "f_q = 1.8x\nhi_q = 1.8\nlo_q = 0")
+        one_trial(models, monkeypatch, "a_q = 0\nf_q = 1.8x\nhi_q = 1.8\nlo_q = 0")
 
 
 def test_missing_measurement_fails(models, monkeypatch):
     with pytest.raises(CharacteriseError, match="measurement lo_q is missing or failed"):
-        one_trial(models, monkeypatch, "f_q = 1.8\nhi_q = 1.8")
+        one_trial(models, monkeypatch, "a_q = 0\nf_q = 1.8\nhi_q = 1.8")
 
 
 def test_failed_measurement_fails(models, monkeypatch):
     with pytest.raises(CharacteriseError, match="measurement f_q is missing or failed"):
-        one_trial(models, monkeypatch, "Error: measure  f_q  find(AT) : out of interval\nhi_q = 1.8\nlo_q = 0")
+        one_trial(models, monkeypatch, "a_q = 0\nError: measure  f_q  find(AT) : out of interval\n"
+                                       "hi_q = 1.8\nlo_q = 0")
 
 
 def test_ngspice_ending_during_a_trial_fails(models, monkeypatch):
     with pytest.raises(CharacteriseError, match="ngspice ended during .*recovery of CLR fall to T.*cannot go on"):
         one_trial(models, monkeypatch, "", dies=True)
+
+
+def test_held_session_solves_its_operating_point_at_the_held_nets(models, monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", fake_ngspice(models / "bin", "a_q = 0"))
+    netlist = tmp_path / "tff.spice"
+    netlist.write_text(".subckt gals12t__tff_1 T CLR Q VGND VNB VPB VPWR\nX1 y1 y2 VGND VNB n\n.ends\n")
+    with constraints.Session(TYPICAL, flop(), netlist, models / "run", 12, held={"y1": True, "y2": False}):
+        pass
+    assert ".ic v(x0.y1)=1.8 v(x0.y2)=0\n.end" in (models / "run" / "deck.sp").read_text()
+
+
+def test_held_net_missing_from_the_netlist_fails(models, tmp_path):
+    netlist = tmp_path / "tff.spice"
+    netlist.write_text(".subckt gals12t__tff_1 T CLR Q VGND VNB VPB VPWR\nX1 y1 VGND VNB n\n.ends\n")
+    with pytest.raises(CharacteriseError, match="no net y2 to hold gals12t__tff_1 at"):
+        constraints.Session(TYPICAL, flop(), netlist, models / "run", 12, held={"y1": True, "y2": False})
 
 
 def test_waveform_longer_than_the_deck_allows_fails():

@@ -186,15 +186,16 @@ def test_missing_removal_group_fails(tmp_path):
 
 
 def test_when_that_is_not_a_level_of_t_fails(tmp_path):
-    text = in_cell("timing_type : clear;", 'timing_type : clear;\n when : "CLR";')
+    text = in_cell('when : "!T";', 'when : "CLR";')
     with pytest.raises(ClearError, match="is not a level of T"):
         clear.read_library(written(tmp_path, text))
 
 
-def test_clear_group_that_leaves_a_level_of_t_fails(tmp_path):
-    text = in_cell("timing_type : clear;", 'timing_type : clear;\n when : "T";')
-    with pytest.raises(ClearError, match="cover T levels \\[1\\]"):
-        clear.read_library(written(tmp_path, text))
+@pytest.mark.parametrize("old, new, covered", [('when : "!T";', 'when : "T";', r"\[1, 1\]"),
+                                               ('when : "T";', "", r"\[0, 0, 1\]")])
+def test_clear_groups_that_miss_or_repeat_a_level_of_t_fail(tmp_path, old, new, covered):
+    with pytest.raises(ClearError, match=f"cover T levels {covered}"):
+        clear.read_library(written(tmp_path, in_cell(old, new)))
 
 
 def test_other_time_unit_fails(tmp_path):

@@ -2,15 +2,15 @@
 # constraints.py: recovery, removal and pulse width by bisection
 # ============================================================================
 
+import contextlib
 import dataclasses
 import math
-import os
 import re
-import subprocess
 from pathlib import Path
 
 from gals12t.characterise import runs, tables
 from gals12t.characterise.model import CharacteriseError, show
+from gals12t.pipe import Pipe
 from gals12t.sizing import ERROR, SPICEINIT
 
 SLEWS = (0.01e-9, 0.5e-9, 1.5e-9)    # s, index of every constraint table
@@ -52,10 +52,15 @@ class Race:
     state: bool
     expected: tuple              # (output, level) after both edges
     stands: bool                 # outputs never move on the passing side
+    before: tuple = ()           # (output, level) before the first edge
+    history: tuple = None        # (inputs, state) held before the clear rises; None: an endless clear
 
     def describe(self):
-        return (f"{self.kind} of {self.pin} {self.edge} to {self.related}: {self.first[0]} {self.first[1]} "
+        text = (f"{self.kind} of {self.pin} {self.edge} to {self.related}: {self.first[0]} {self.first[1]} "
                 f"then {self.second[0]} {self.second[1]} from {show(dict(self.inputs))} IQ={int(self.state)}")
+        if self.history:
+            text += f", {self.pin} risen from {show(dict(self.history[0]))} IQ={int(self.history[1])}"
+        return text
 
 
 def sequence(cell, inputs, state, edges):
@@ -78,7 +83,7 @@ def race(cell, kind, pin, related, edge, first, second, inputs, state):
         return None
     stands = all(outputs == shown[0] for outputs in shown)
     return Race(kind, pin, related, edge, first, second, tuple(inputs.items()), state,
-                tuple(shown[-1].items()), stands)
+                tuple(shown[-1].items()), stands, tuple(shown[0].items()))
 
 
 def races(cell):
@@ -103,6 +108,17 @@ def races(cell):
     return [entry for entry in found if entry is not None]
 
 
+def histories(cell, entry):
+    """The races of a recovery or removal after the clear has risen from
+    each state that the cell holds with the clear low, the clock as in
+    the race."""
+    if entry.kind == "pulse" or entry.history:
+        return []
+    held = dict(dict(entry.inputs), **{entry.pin: False})
+    return [dataclasses.replace(entry, history=(tuple(held.items()), state))
+            for inputs, state in cell.stable_states() if inputs == held]
+
+
 # ----------------------------------------------------------------------------
 # Trials
 # ----------------------------------------------------------------------------
@@ -116,14 +132,27 @@ class Trial:
     slews: tuple                 # s, 20% to 80% of the first and second edge
     settle: float                # s, time given to each step of the path
     window: float                # s, from the end of the last ramp to the reading
+    hold: float = 0.0            # s, from the clear's 50% rise to the anchor, after a history
 
     @property
     def ramps(self):
         return tuple(slew / runs.SLEW_SPAN for slew in self.slews)
 
     @property
-    def anchor(self):
+    def settled(self):
+        """End of the path's last step."""
         return runs.START + (len(self.path) - 1) * self.settle
+
+    @property
+    def rise(self):
+        """The clear's rise after a history, with the constrained pin's slew."""
+        return self.ramps[0 if self.race.first[0] == self.race.pin else 1]
+
+    @property
+    def anchor(self):
+        if self.race.history is None:
+            return self.settled
+        return self.settled + self.rise / 2 + self.hold
 
     def centres(self):
         first, second = self.ramps
@@ -141,6 +170,8 @@ class Trial:
         for step, vector in enumerate(self.path[1:], 1):
             if vector[pin] != self.path[step - 1][pin]:
                 found.append((runs.START + (step - 1) * self.settle, runs.EDGE, 1 if vector[pin] else -1))
+        if self.race.history and pin == self.race.pin:
+            found.append((self.settled, self.rise, 1))
         for (name, edge), centre, ramp in zip((self.race.first, self.race.second), self.centres(), self.ramps):
             if name == pin:
                 found.append((centre - ramp / 2, ramp, 1 if edge == "rise" else -1))
@@ -177,10 +208,11 @@ def control(trial, cell, vdd, count, step):
     names = []
     for output in cell.outputs:
         node, key = f"{output}_0", output.lower()
+        lines.append(f"meas tran a_{key} find v({node}) at={trial.anchor:.6g}")
         lines.append(f"meas tran f_{key} find v({node}) at={reading:.6g}")
         lines.append(f"meas tran hi_{key} max v({node}) from={trial.anchor:.6g} to={reading:.6g}")
         lines.append(f"meas tran lo_{key} min v({node}) from={trial.anchor:.6g} to={reading:.6g}")
-        names += [f"f_{key}", f"hi_{key}", f"lo_{key}"]
+        names += [f"a_{key}", f"f_{key}", f"hi_{key}", f"lo_{key}"]
     lines += ["print " + " ".join(names), "destroy all"]
     return lines, names
 
@@ -188,7 +220,13 @@ def control(trial, cell, vdd, count, step):
 def verdict(trial, values, vdd):
     """Whether the outputs end within LEVEL of the supply of their expected
     rails at the reading, and, where they should stand still, never cross
-    half the supply."""
+    half the supply. An output that has not settled when the race begins
+    is an error."""
+    for output, level in trial.race.before:
+        value = values[f"a_{output.lower()}"]
+        if abs(value - (vdd if level else 0.0)) > LEVEL * vdd:
+            raise CharacteriseError(f"{trial.race.describe()}: {output} is {value:.3f} V when the race "
+                                    f"begins, not settled at {int(level)}")
     passed = True
     for output, level in trial.race.expected:
         key = output.lower()
@@ -204,48 +242,31 @@ def verdict(trial, values, vdd):
 # ngspice session
 # ----------------------------------------------------------------------------
 
-class Session:
+class Session(Pipe):
     """One ngspice process in pipe mode: the models are read once, and each
     trial alters the sources and runs its transient."""
 
-    def __init__(self, corner, cell, netlist, folder, count, step=runs.MAX_STEP):
+    def __init__(self, corner, cell, netlist, folder, count, step=runs.MAX_STEP, held=None):
         self.corner, self.cell, self.count, self.step = corner, cell, count, step
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text(SPICEINIT)
         lines = [f"* constraint searches of {cell.name} at {corner.name}, written by python -m gals12t.characterise",
-                 *runs.header(corner, [netlist]), *runs.circuit([cell], corner.vdd, count), ".end"]
+                 *runs.header(corner, [netlist]), *runs.circuit([cell], corner.vdd, count)]
+        # Without uic, ngspice solves each operating point with these nets
+        # held and then lets them go, which is where a long hold leaves them.
+        if held:
+            nets = set(Path(netlist).read_text().split())
+            missing = sorted(net for net in held if net not in nets)
+            if missing:
+                raise CharacteriseError(f"{netlist}: no net {', '.join(missing)} to hold {cell.name} at")
+            lines.append(".ic " + " ".join(f"v(x0.{net})={corner.vdd if level else 0:g}"
+                                           for net, level in held.items()))
+        lines.append(".end")
         (self.folder / "deck.sp").write_text("\n".join(lines) + "\n")
-        self.log = open(self.folder / "ngspice.log", "w")
-        environment = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder.resolve()), OMP_NUM_THREADS="1")
-        try:
-            self.process = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=self.folder, env=environment,
-                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                            stderr=subprocess.STDOUT, text=True, bufsize=1)
-        except FileNotFoundError:
-            self.log.close()
-            raise CharacteriseError("ngspice is not on PATH") from None
-        self.number = 0
+        super().__init__(self.folder, "deck.sp", "ngspice.log", MARKER, CharacteriseError,
+                         {"SPICE_USERINIT_DIR": str(self.folder.resolve())})
         self.exchange([], "loaded")
-
-    def exchange(self, lines, what):
-        """Send lines and read up to the marker that follows them."""
-        marker = f"{MARKER} {self.number}"
-        self.number += 1
-        try:
-            self.process.stdin.write("\n".join(lines + [f"echo {marker}"]) + "\n")
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            pass
-        received = []
-        for line in self.process.stdout:
-            self.log.write(line)
-            if line.strip() == marker:
-                return received
-            received.append(line)
-        self.log.flush()
-        tail = " | ".join(line.strip() for line in received[-3:])
-        raise CharacteriseError(f"{self.folder / 'ngspice.log'}: ngspice ended during {what}: {tail}")
 
     def run(self, trial):
         lines, names = control(trial, self.cell, self.corner.vdd, self.count, self.step)
@@ -270,27 +291,6 @@ class Session:
             if name in failed or name not in values or not math.isfinite(values[name]):
                 raise CharacteriseError(f"{where}: measurement {name} is missing or failed")
         return verdict(trial, values, self.corner.vdd)
-
-    def close(self):
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.close()
-            except BrokenPipeError:
-                pass
-            for line in self.process.stdout:
-                self.log.write(line)
-            self.process.wait()
-        self.log.close()
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exception):
-        if self.process.poll() is None and exception[0] is not None:
-            self.process.kill()
-            self.process.wait()
-        self.close()
 
 
 # ----------------------------------------------------------------------------
@@ -377,17 +377,67 @@ def count_of(cell, every):
     return 2 * longest + 8
 
 
+def hold_of(cell, history, widths, settle, index):
+    """How long the clear stays high before a race after a history: its
+    least pulse width at the point's slew, or the settle time of a step
+    where its rise moves an output, so that the race starts settled."""
+    if widths is None:
+        raise CharacteriseError(f"{cell.name}: no min_pulse_width of {history.pin} for the hold of "
+                                f"{history.describe()}")
+    moved = cell.outputs_at(dict(history.history[0]), history.history[1]) != dict(history.before)
+    return max(widths[index], settle) if moved else widths[index]
+
+
+def worst_history(run, extra, holds, found, what):
+    """Boundaries of a race taken as the worst of its endless clear and its
+    histories: each history is tried at the latest boundary so far and
+    searched above it only where it fails there."""
+    worst, count = dict(found), 0
+    for point in worst:
+        for history in extra:
+            tried = {}
+
+            def passes(gap, history=history, point=point, tried=tried):
+                if gap not in tried:
+                    tried[gap] = run(history, point, gap, holds[(history, point)])
+                return tried[gap]
+
+            if passes(worst[point]):
+                count += len(tried)
+                continue
+            gap, _, _ = boundary(passes, worst[point] + NEAR_WIDTH, NEAR_WIDTH, floor=worst[point],
+                                 what=f"{what}, {history.describe()} at slews {point}")
+            worst[point] = gap
+            count += len(tried)
+    return worst, count
+
+
 def characterise(corner, cell, netlist, folder, settle, window, step=runs.MAX_STEP):
     """Constraint tables of an ff cell: {pin: [(timing_type, related pin,
-    {edge: values})]}, with the searched boundaries and the trial count."""
-    every = races(cell)
+    {edge: values})]}, with the searched boundaries and the trial count.
+    Pulses are searched first, because the clear's least pulse width is
+    the hold of the recovery and removal histories."""
+    every = sorted(races(cell), key=lambda entry: entry.kind != "pulse")
     if not every:
         return {}, {}, 0
     slews = list(SLEWS)
     ramps = [slew / runs.SLEW_SPAN for slew in slews]
     found, boundaries, count = {}, {}, 0
     searched = {}
-    with Session(corner, cell, netlist, folder, count_of(cell, every), step) as session:
+    with contextlib.ExitStack() as stack:
+        session = stack.enter_context(Session(corner, cell, netlist, folder, count_of(cell, every), step))
+        held_sessions = {}
+
+        def held_session(history):
+            """A session whose operating points hold the history's state."""
+            if history not in held_sessions:
+                inputs, state = dict(history[0]), history[1]
+                where = Path(folder) / ("held_" + "_".join(f"{pin}{int(level)}" for pin, level in inputs.items())
+                                        + f"_{cell.state}{int(state)}")
+                held_sessions[history] = stack.enter_context(
+                    Session(corner, cell, netlist, where, count_of(cell, every), step, cell.held_levels(inputs, state)))
+            return held_sessions[history]
+
         for entry in every:
             path = cell.path_to(dict(entry.inputs), entry.state)
             what = f"{cell.name} at {corner.name}: {entry.describe()}"
@@ -410,22 +460,33 @@ def characterise(corner, cell, netlist, folder, settle, window, step=runs.MAX_ST
 
                 result, trials = search_grid(run, "pulse", points, lambda point: (ramps[point[0]],),
                                              SHORTEST, what, hint)
+                worst = result
                 values = [margined(result[(i, 0)]) for i in range(len(slews))]
             else:
                 points = [(i, k) for i in range(len(slews)) for k in range(len(slews))]
 
-                def run(point, gap, entry=entry, path=path):
+                def run(race, point, gap, hold=0.0):
                     related, constrained = slews[point[0]], slews[point[1]]
-                    pair = (constrained, related) if entry.first[0] == entry.pin else (related, constrained)
-                    return session.run(Trial(entry, path, gap, pair, settle, window))
+                    pair = (constrained, related) if race.first[0] == race.pin else (related, constrained)
+                    if race.history is None:
+                        return session.run(Trial(race, path, gap, pair, settle, window))
+                    return held_session(race.history).run(Trial(race, [dict(race.history[0])], gap, pair, settle,
+                                                                window, hold))
 
-                result, trials = search_grid(run, entry.kind, points,
-                                             lambda point: (ramps[point[0]], ramps[point[1]]), -SPAN, what, hint)
-                values = [[margined(result[(i, k)]) for k in range(len(slews))] for i in range(len(slews))]
+                result, trials = search_grid(lambda point, gap, entry=entry: run(entry, point, gap), entry.kind,
+                                             points, lambda point: (ramps[point[0]], ramps[point[1]]), -SPAN,
+                                             what, hint)
+                extra = histories(cell, entry)
+                widths = found.get((entry.pin, "min_pulse_width", entry.pin), {}).get("rise")
+                holds = {(history, point): hold_of(cell, history, widths, settle, point[1])
+                         for history in extra for point in points}
+                worst, more = worst_history(run, extra, holds, result, what)
+                trials += more
+                values = [[margined(worst[(i, k)]) for k in range(len(slews))] for i in range(len(slews))]
             count += trials
             searched[(entry.first, entry.second, entry.inputs, entry.state)] = result
             searched.setdefault((entry.kind, entry.first, entry.second), result)
-            boundaries.setdefault((entry.kind, entry.pin, entry.edge), []).append((entry, result))
+            boundaries.setdefault((entry.kind, entry.pin, entry.edge), []).append((entry, worst))
             key = (entry.pin, timing_type(entry), entry.related)
             tables_of = found.setdefault(key, {})
             tables_of[entry.edge] = greatest(tables_of.get(entry.edge), values)

@@ -213,6 +213,8 @@ def cell_text(writer, cell, figures):
             writer.attribute("related_pin", group.pin, quoted=True)
             writer.attribute("timing_sense", group.sense)
             writer.attribute("timing_type", group.kind)
+            if group.when:
+                writer.attribute("when", condition(group.when), quoted=True)
             for edge in EDGES:
                 if edge in tables:
                     delays, transitions = tables[edge]

@@ -41,6 +41,7 @@ class Cell:
     devices: int = 0
     clock: str = None            # input whose rising edge loads an ff
     complement: str = None       # second node of an ff group
+    held: dict = dataclasses.field(default_factory=dict)    # inner net -> parsed level in a held state
 
     @property
     def flip_flop(self):
@@ -85,6 +86,15 @@ class Cell:
         if pin == self.clock and following[pin]:
             return self.next_of(dict(inputs, **{self.state: state}))
         return state
+
+    def held_levels(self, inputs, state):
+        """Levels of the inner nets that hold a stable state, which an
+        operating point is solved with."""
+        if not self.held:
+            raise CharacteriseError(f"{self.name}: no [held] nets in its function file, so its state "
+                                    f"{show(inputs)} {self.state}={int(state)} cannot be held")
+        values = dict(inputs, **{self.state: state})
+        return {net: evaluate(level, values, PYTHON) for net, level in self.held.items()}
 
     def forced(self):
         """Input vectors that leave the state one choice."""
@@ -213,7 +223,7 @@ def read(name, netlist, lef, description=None):
                 data = tomllib.loads(description.read_text())
             except tomllib.TOMLDecodeError as error:
                 raise CharacteriseError(f"{description}: {error}") from None
-            unknown = set(data) - {"outputs", "state", "ff"}
+            unknown = set(data) - {"outputs", "state", "ff", "held"}
             if unknown:
                 raise CharacteriseError(f"{description}: unknown table {', '.join(sorted(unknown))}")
             if "state" in data and "ff" in data:
@@ -264,6 +274,13 @@ def read(name, netlist, lef, description=None):
             raise CharacteriseError(f"{name}: {cell.clock} is both the clock and the clear")
     for pin, text in texts.items():
         cell.outputs[pin] = parse(text, cell.variables(), f"output {pin}", name)
+    held = data.get("held", {})
+    if held and not cell.state:
+        raise CharacteriseError(f"{description}: [held] needs a state, from [state] or [ff]")
+    for net, text in held.items():
+        if net in ports or not re.fullmatch(r"[A-Za-z_]\w*", net):
+            raise CharacteriseError(f"{name}: held net {net!r} is a port or not a net name")
+        cell.held[net] = parse(text, cell.variables(), f"held net {net}", name)
     if cell.clear:
         for inputs, state in cell.stable_states():
             if inputs[cell.clear] and state:
@@ -311,6 +328,7 @@ class Group:
     sense: str
     kind: str                    # combinational, clear or rising_edge
     cases: list
+    when: dict = None            # inputs that the group's when holds
 
     def edges(self):
         return [edge for edge in EDGES if any(case.out_edge == edge for case in self.cases)]
@@ -338,6 +356,17 @@ def cases(cell):
     return found, quiet
 
 
+def by_clock(cell, cases):
+    """The cases of a clear split by the level of an ff's clock: its side
+    states tie in delay but not in transition, so each level has a group
+    of its own, with a when."""
+    if not cell.flip_flop:
+        return [(None, cases)] if cases else []
+    levels = sorted({dict(case.inputs)[cell.clock] for case in cases})
+    return [({cell.clock: level}, [case for case in cases if dict(case.inputs)[cell.clock] == level])
+            for level in levels]
+
+
 def groups(cell):
     """Timing groups of each output: a clear, then one group for each sense
     of each related pin, as the kit writes an xor."""
@@ -356,8 +385,8 @@ def groups(cell):
                 continue
             if cell.clear == pin:
                 clearing = [case for case in mine if case.edge == "rise" and case.out_edge == "fall"]
-                if clearing:
-                    result.append(Group(pin, output, "negative_unate", "clear", clearing))
+                for when, chosen in by_clock(cell, clearing):
+                    result.append(Group(pin, output, "negative_unate", "clear", chosen, when))
                 mine = [case for case in mine if case not in clearing]
             for sense in ("positive_unate", "negative_unate"):
                 chosen = [case for case in mine if case.sense == sense]
