@@ -348,15 +348,20 @@ The two decks agree to well under 1 % on every figure but the split of
 energy between the edges, which the test holds only loosely, so a factor of
 2 or a swapped edge would fail by far.
 
-A second search, tests/cases/characterise/gals12t__tff_1.recovery.sp,
-checks one constraint. It runs the T flip-flop's schematic at the typical
-corner with 10 ps slews on both pins and a 1 ps step, and halves its own
-bracket (-0.3 to 0.7 ns) in ngspice's control language down to 0.5 ps,
-reading Q 2 ns after T's edge against 90 % of the supply.
-tests/test_characterise_check.py runs the characteriser's search at the
-same point and requires the two boundaries to agree within 2 % or 2 ps.
-They agree to under 1 ps (116.5 ps against 116 to 117 ps). The boundary is
-far from zero, so a factor of 2 or the removal's order of edges would fail.
+A second search, tests/cases/characterise/gals12t__tff_1.recovery.sp, checks
+one constraint, the recovery after an endless clear. It runs the T
+flip-flop's schematic at the typical corner with 10 ps slews on both pins
+and a 1 ps step, and halves its own bracket (-0.3 to 0.7 ns) in ngspice's
+control language down to 0.5 ps, reading Q 2 ns after T's edge against 90 %
+of the supply. tests/test_characterise_check.py runs the characteriser's
+search at the same point and requires the two boundaries to agree within 2 %
+or 2 ps. They agree to under 1 ps (116.5 ps against 116 to 117 ps). The
+boundary is far from zero, so a factor of 2 or the removal's order of edges
+would fail.
+
+The recovery and removal after CLR has risen from a held state and stayed
+high for 5 ns are checked at every point by the tff_clear_race bench
+(section 3.6).
 
 6. Run time
 ===========
