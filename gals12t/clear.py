@@ -76,7 +76,7 @@ def cell_group(library, name):
 def pin_group(cell, name):
     found = [pin for pin in cell.children("pin") if pin.name() == name]
     if len(found) != 1:
-        raise ClearError(f"{len(found)} pins {name} in {CELL}, expected 1")
+        raise ClearError(f"{len(found)} pins {name} in {cell.name()}, expected 1")
     return found[0]
 
 
@@ -97,8 +97,8 @@ def when_levels(timing):
     return choices[when.replace(" ", "")]
 
 
-def read_library(path):
-    """Recovery and removal of CLR against T, and the clear groups of Q."""
+def open_library(path):
+    """The library group of a Liberty file in ns and pF."""
     path = Path(path)
     try:
         library = liberty_reader.parse(path.read_text())
@@ -109,7 +109,13 @@ def read_library(path):
     units = (library.attribute("time_unit"), library.complex.get("capacitive_load_unit", [[None]])[0][0])
     if units != ("1ns", ["1", "pf"]):
         raise ClearError(f"{path}: time unit {units[0]!r} and load unit {units[1]!r}, expected 1ns and (1, pf)")
-    cell = cell_group(library, CELL)
+    return library
+
+
+def read_library(path):
+    """Recovery and removal of CLR against T, and the clear groups of Q."""
+    path = Path(path)
+    cell = cell_group(open_library(path), CELL)
     constraints = {}
     for timing in pin_group(cell, "CLR").children("timing"):
         kind = timing.attribute("timing_type")
@@ -143,14 +149,14 @@ def read_library(path):
 # Deck and ngspice session
 # ----------------------------------------------------------------------------
 
-def check_ports(netlist):
+def check_ports(netlist, cell=CELL, expected=PORTS):
     text = re.sub(r"\n\+", " ", Path(netlist).read_text())
-    heads = [line.split() for line in text.splitlines() if re.match(rf"\s*\.subckt\s+{CELL}\b", line, re.I)]
+    heads = [line.split() for line in text.splitlines() if re.match(rf"\s*\.subckt\s+{cell}\b", line, re.I)]
     if len(heads) != 1:
-        raise ClearError(f"{netlist}: {len(heads)} subcircuits {CELL}, expected 1")
+        raise ClearError(f"{netlist}: {len(heads)} subcircuits {cell}, expected 1")
     ports = tuple(word.upper() for word in heads[0][2:] if "=" not in word)
-    if ports != PORTS:
-        raise ClearError(f"{netlist}: {CELL} has ports {' '.join(ports)}, expected {' '.join(PORTS)}")
+    if ports != expected:
+        raise ClearError(f"{netlist}: {cell} has ports {' '.join(ports)}, expected {' '.join(expected)}")
 
 
 def deck(bench, header, netlist, title):
@@ -297,6 +303,11 @@ def search(passes, missed):
         if passes(high):
             break
         low, width = high, 2 * width
+    return narrow(passes, low, high)
+
+
+def narrow(passes, low, high):
+    """Halve a bracket from a missed value to a passing one down to RESOLUTION."""
     while high - low > RESOLUTION:
         middle = (low + high) / 2
         if passes(middle):

@@ -2,6 +2,7 @@
 # liberty_reader.py: strict reader of Liberty library text
 # ============================================================================
 
+import bisect
 import re
 
 from gals12t.characterise.model import CharacteriseError
@@ -159,10 +160,58 @@ def numbers(text, line):
     return found
 
 
+class Cube:
+    """A three-dimensional table: values[i][j][k] at index_1[i], index_2[j]
+    and index_3[k]."""
+
+    def __init__(self, index_1, index_2, index_3, values, name="table"):
+        self.index_1, self.index_2, self.index_3 = list(index_1), list(index_2), list(index_3)
+        self.values, self.name = values, name
+        for index in self.indices:
+            if any(second <= first for first, second in zip(index, index[1:])):
+                raise LibertyError(f"{name}: index {index} does not increase")
+        shape = [len(index) for index in self.indices]
+        if len(values) != shape[0] or any(len(block) != shape[1] for block in values) \
+                or any(len(row) != shape[2] for block in values for row in block):
+            raise LibertyError(f"{name}: values are not {shape[0]} by {shape[1]} by {shape[2]}")
+
+    @property
+    def indices(self):
+        return [self.index_1, self.index_2, self.index_3]
+
+    def at(self, first, second, third):
+        return multilinear(self.indices, self.values, [first, second, third], self.name)
+
+
+def multilinear(indices, values, point, name="table", labels=None):
+    """Value of a table of any number of dimensions at point, linear along
+    each axis between the two entries that bracket it. A point past an
+    index is refused."""
+    labels = labels or [f"index_{number}" for number in range(1, len(indices) + 1)]
+    if len(point) != len(indices):
+        raise LibertyError(f"{name}: a point of {len(point)} values for {len(indices)} indices")
+    for value, index, label in zip(point, indices, labels):
+        if not index[0] <= value <= index[-1]:
+            raise LibertyError(f"{name}: {label} {value:g} lies outside the table's range "
+                               f"{index[0]:g} to {index[-1]:g}")
+
+    def along(values, axis):
+        if axis == len(indices):
+            return values
+        index, value = indices[axis], point[axis]
+        if len(index) == 1:
+            return along(values[0], axis + 1)
+        low = min(bisect.bisect_right(index, value) - 1, len(index) - 2)
+        share = (value - index[low]) / (index[low + 1] - index[low])
+        return (1 - share) * along(values[low], axis + 1) + share * along(values[low + 1], axis + 1)
+
+    return along(values, 0)
+
+
 def read_table(group):
     """Index and values of a table group, checked against each other."""
     entries = {}
-    for name in ("index_1", "index_2", "values"):
+    for name in ("index_1", "index_2", "index_3", "values"):
         uses = group.complex.get(name, [])
         if len(uses) > 1:
             raise LibertyError(f"line {uses[1][1]}: {name} is given twice in {group.kind}")
@@ -170,8 +219,10 @@ def read_table(group):
             entries[name] = [numbers(row, uses[0][1]) for row in uses[0][0]]
     if "index_1" not in entries:
         raise LibertyError(f"line {group.line}: {group.kind} table has no index_1")
-    if any(len(entries[name]) != 1 for name in ("index_1", "index_2") if name in entries):
+    if any(len(entries[name]) != 1 for name in ("index_1", "index_2", "index_3") if name in entries):
         raise LibertyError(f"line {group.line}: {group.kind} index must be one quoted list")
+    if "index_3" in entries and "index_2" not in entries:
+        raise LibertyError(f"line {group.line}: {group.kind} table has index_3 but no index_2")
 
     # One-dimensional tables are checked for length and left unread
     if "index_2" not in entries:
@@ -179,9 +230,19 @@ def read_table(group):
             raise LibertyError(f"line {group.line}: {group.kind} values do not match index_1")
         return None
 
+    # Three-dimensional tables hold a string of index_3 values for each
+    # pair of index_1 and index_2, with index_2 varying fastest
+    name = f"{group.kind} at line {group.line}"
+    if "index_3" in entries:
+        first, second, third = (entries[key][0] for key in ("index_1", "index_2", "index_3"))
+        rows = entries["values"]
+        if len(rows) != len(first) * len(second):
+            raise LibertyError(f"{name}: {len(rows)} value strings, expected {len(first)} by {len(second)}")
+        blocks = [rows[position:position + len(second)] for position in range(0, len(rows), len(second))]
+        return Cube(first, second, third, blocks, name)
+
     try:
-        return Table(entries["index_1"][0], entries["index_2"][0], entries["values"],
-                     f"{group.kind} at line {group.line}")
+        return Table(entries["index_1"][0], entries["index_2"][0], entries["values"], name)
     except CharacteriseError as error:
         raise LibertyError(str(error)) from None
 

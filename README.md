@@ -47,6 +47,7 @@ Every target of the Makefile and the three other commands are listed below.
 | `signoff sim signoff/gals12t.toml tff_race --schematic` | runs the toggle-margin bench of gals12t__tff_1 (`python -m gals12t.toggle` with benches/toggle) on the schematic across the 30 mismatch samples of row toggle_margin at ff_n40C_1v95, or once without mismatch with `--corner C --samples 0`. Each run prints the crossings of every change of T and the line `margin_ps = N`, the figure tff_race.margin_ps (doc/hazards.rst, section 5.4). `signoff run` runs it on the extracted cell |
 | `signoff sim signoff/gals12t.toml tff_clear_race --corner C` | runs the clear-race bench of gals12t__tff_1 (`python -m gals12t.clear race` with benches/clear) on the extracted cell at corner C. It tries every recovery and removal point of lib/gals12t__C.lib after CLR has risen from a held Q = 0 and Q = 1, prints a line for each and the line `misses = N`, the figure of row tff_clear_race (doc/characterisation.rst, section 3.6) |
 | `signoff sim signoff/gals12t.toml tff_clear_transition --corner C` | runs the clear-transition bench of gals12t__tff_1 (`python -m gals12t.clear transition`) at corner C. It runs the clear arc over the whole grid from T low and T high, each held, prints both states' delay and transition beside each clear group's table and the line `misses = N`, the figure of row tff_clear_transition (doc/characterisation.rst, section 3.1) |
+| `signoff sim signoff/gals12t.toml rendezvous_clear --corner C` | runs the clear bench of gals12t__rendezvous_1 (`python -m gals12t.release` with benches/clear) on the extracted cell at corner C, with Z into the standard load and every edge 50 ps. From a held Z = 1 it searches the least CLR pulse width that clears Z, and the least recovery and removal of CLR's fall against the fall of A and of B. It tries each figure at its value in lib/gals12t__C.lib, prints the measured and table values and the line `misses = N`, the figure of row rendezvous_clear (doc/characterisation.rst, section 3.6) |
 | `bash .ci/run` | what CI runs. It checks the tools, sets up the Python environment and calls `make test` |
 
 ## 2. Sign-off
