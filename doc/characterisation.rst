@@ -67,7 +67,10 @@ function, IQ' = !CLR & (A&B | A&IQ | B&IQ). A and B each have one
 positive-unate arc to Z, from the states in which they move it. CLR has a
 clear arc (timing_type clear, negative unate, Z falling) from the three
 states that hold Z = 1, and a combinational arc for its fall with A = B = 1,
-when Z rises.
+when Z rises. CLR also carries min_pulse_width and, against A and against B,
+recovery_falling and removal_falling (section 3.6). Z is the cell's state
+node, so each of these depends on the load on Z, and each of their tables
+has that load as an axis.
 
 gals12t__tff_1 is written as the kit writes sky130_fd_sc_hd__dfrtp_1, with
 the clear active high. T carries ``clock : "true"``. Its arc to Q has
@@ -87,9 +90,12 @@ removal_rising against T, and T and CLR carry min_pulse_width groups
 
 A function file may hold a [state] table for a statetable or an [ff] table
 with node, complement, clocked_on, next_state and clear, never both. A
-[held] table gives the level of inner nets in every stable state, as a
-function of the inputs and the state, for the operating points of section
-3.6. gals12t__tff_1 holds y2 = IQ and y1 = IQ ^ T.
+[state] table may name as ``loaded`` the output that is the state node
+itself, whose load then indexes the cell's constraint tables. A [held] table
+gives the level of inner nets in every stable state, as a function of the
+inputs and the state, for the operating points of section 3.6.
+gals12t__tff_1 holds y2 = IQ and y1 = IQ ^ T. gals12t__rendezvous_1 names Z
+as loaded and holds maj_n = !(A&B | A&IQ | B&IQ).
 
 3. Method
 =========
@@ -207,55 +213,95 @@ that tolerance and stands for zero.
 3.6 Recovery, removal and pulse width
 -------------------------------------
 
-An ff cell with a clear has the constraint groups below. Every time is taken
+A cell with a clear has the constraint groups below. Every time is taken
 between the 50 % points of the two input edges, each a straight ramp of
 slew / 0.6 as in section 3.4, and a positive value means that the second
 edge named comes later.
 
-=====  ===============  ===========  ================  ==============================================
-Pin    timing_type      Related pin  Table             Time
-=====  ===============  ===========  ================  ==============================================
-CLR    recovery_rising  T            fall_constraint   from CLR falling to T rising
-CLR    removal_rising   T            fall_constraint   from T rising to CLR falling
-CLR    min_pulse_width  CLR          rise_constraint   from CLR rising to CLR falling
-T      min_pulse_width  T            rise_constraint   from T rising to T falling (high pulse)
-T      min_pulse_width  T            fall_constraint   from T falling to T rising (low pulse)
-=====  ===============  ===========  ================  ==============================================
+======================  =====  ================  ===========  ================  ===============================
+Cell                    Pin    timing_type       Related pin  Table             Time
+======================  =====  ================  ===========  ================  ===============================
+gals12t__tff_1          CLR    recovery_rising   T            fall_constraint   from CLR falling to T rising
+gals12t__tff_1          CLR    removal_rising    T            fall_constraint   from T rising to CLR falling
+gals12t__tff_1          CLR    min_pulse_width   CLR          rise_constraint   from CLR rising to CLR falling
+gals12t__tff_1          T      min_pulse_width   T            rise_constraint   T high pulse
+gals12t__tff_1          T      min_pulse_width   T            fall_constraint   T low pulse
+gals12t__rendezvous_1   CLR    recovery_falling  A, B         fall_constraint   from CLR falling to A (B) falling
+gals12t__rendezvous_1   CLR    removal_falling   A, B         fall_constraint   from A (B) falling to CLR falling
+gals12t__rendezvous_1   CLR    min_pulse_width   CLR          rise_constraint   from CLR rising to CLR falling
+======================  =====  ================  ===========  ================  ===============================
 
-Recovery is the least time by which CLR must fall before T rises for the
-edge of T to toggle Q. Removal is the least time by which CLR must fall
-after T rises for that edge to be ignored, so that Q stays at 0. Both races
-start from T = 0 with CLR high, and each is searched after three histories
-of the clear. In the first, CLR has been high since the operating point. In
-the other two, CLR rises with its table slew from T = 0 and Q = 0 or Q = 1,
-each held, and stays high for a hold from the 50 % point of its rise to the
-start of the race's first edge. A held state is the operating point solved
-with the [held] nets at their levels and then let go (ngspice's ``.ic``
-without ``uic``), which is where a long hold leaves every other node. The
-hold is CLR's min_pulse_width at its slew, or the window of section 3.4 at
-the least load where CLR's rise clears Q, so that every race starts from
-Q = 0 settled.
+The races are found from the cell model. A recovery and a removal are the
+two orders of CLR's fall and one other input's edge, from a stable state
+with CLR high, where the two orders leave the outputs at different levels.
+A pulse is a CLR pulse (and, for an ff, a clock pulse of either level) from
+a stable state with CLR low whose outputs it moves.
 
-CLR's rise leaves charge on the pull-down stack of m2, which no transistor
-drives while CLR is high and which leaks away only slowly. After a short
-clear from Q = 0 the cell therefore leaves the clear sooner than after an
-endless one, which makes the removal later, and after a clear from Q = 1 it
-toggles later, which makes the recovery later. A shorter hold leaves more of
-that charge, and the clear that has been high since the operating point
-stands for the longest hold. The table takes, at each point, the latest of
-the three boundaries. The cell cannot take the edge both ways, so the
-removal never lies below the recovery with its sign changed.
+For gals12t__tff_1, recovery is the least time by which CLR must fall before
+T rises for the edge of T to toggle Q. Removal is the least time by which
+CLR must fall after T rises for that edge to be ignored, so that Q stays at
+0. Both races start from T = 0 with CLR high. For gals12t__rendezvous_1,
+both races start from A = B = 1 with CLR high and Z = 0. Recovery is the
+least time by which CLR must fall before A (or B) falls for Z to rise and
+stay at 1. Removal is the least time by which CLR must fall after A (or B)
+falls for Z to stay at 0, which is the condition of doc/hazards.rst section
+4.3 that CLR falls only after maj_n has followed the input. Between the two
+lies a window of about 1 ps in which Z glitches or ends undecided.
+
+Each recovery and removal is searched after several histories of its
+starting state. In the first, CLR has been high since the operating point.
+Each other history reaches the starting state by one input edge from a
+stable state that the cell holds, held: CLR's rise (from Q = 0 and from
+Q = 1 of the T flip-flop, from A = B = 1 with Z = 1 of the Rendezvous), or
+the edge of another input while CLR is high (T falling, A or B rising). A
+held state is the operating point solved with the [held] nets at their
+levels and then let go (ngspice's ``.ic`` without ``uic``), which is where
+a long hold leaves every other node. The edge has the slew of its pin in the
+race, or 20 ps for a pin that does not race. The hold runs from its 50 %
+point to the start of the race's first edge. After CLR's rise it is CLR's
+min_pulse_width at its slew (and load), or the window of section 3.4 where
+CLR's rise moves an output, so that every race starts settled. After another
+input's edge it is that window.
+
+CLR's rise leaves charge on the pull-down stack of m2 of the T flip-flop,
+which no transistor drives while CLR is high and which leaks away only
+slowly. After a short clear from Q = 0 the cell therefore leaves the clear
+sooner than after an endless one, which makes the removal later, and after
+a clear from Q = 1 it toggles later, which makes the recovery later. A
+shorter hold leaves more of that charge, and the clear that has been high
+since the operating point stands for the longest hold. In the Rendezvous,
+A's rise under CLR leaves the inner nodes of the majority gate where an
+endless clear does not, which makes the recovery against A later at most
+points. The table takes, at each point, the latest of the boundaries. The
+cell cannot take an edge both ways, so the removal never lies below the
+recovery with its sign changed.
 
 A pulse width is the least width of a pulse whose outputs end as its two
 edges say. A high pulse on T toggles Q from either state, a low pulse on T
 is followed by a toggle on its rising edge, and a CLR pulse clears Q = 1
-with T low and with T high. The table gives the greater of the two states at
-each point. Recovery and removal are 3 by 3 tables indexed as the kit's
-vio_3_3_1 template (index_1 T's slew, index_2 CLR's slew), and pulse widths
-are 3-point tables indexed as constraint_3_0_1, at the slews 0.01, 0.5 and
-1.5 ns. The two edges of a pulse are added and clipped to the rails, so a
-pulse narrower than its ramps is a triangle that never reaches the rails.
-This is why the widths at 0.5 and 1.5 ns can lie below slew / 0.6.
+with T low and with T high, and Z = 1 with A = 1, B = 0 and with A = 0,
+B = 1. The table gives the greater of the two states at each point.
+Recovery and removal are 3 by 3 tables indexed as the kit's vio_3_3_1
+template (index_1 the related pin's slew, index_2 CLR's slew), and pulse
+widths are 3-point tables indexed as constraint_3_0_1, at the slews 0.01,
+0.5 and 1.5 ns. The two edges of a pulse are added and clipped to the rails,
+so a pulse narrower than its ramps is a triangle that never reaches the
+rails. This is why the widths at 0.5 and 1.5 ns can lie below slew / 0.6.
+
+Z is the state node of gals12t__rendezvous_1, so a load on Z slows both its
+fall under CLR and its rise after it, and moves every race of CLR. At the
+typical corner with 10 ps slews, the least CLR width in
+lib/gals12t__tt_025C_1v80.lib is 0.109 ns at 0.5 fF and 0.634 ns at 172.5
+fF, and the window of CLR's release against B moves from about 40 ps after
+B's fall to about 610 ps before it. The Rendezvous's constraints are
+therefore searched at each of the seven loads of Z's delay tables, and each
+table has that load as its last axis (related_output_pin Z, variable
+related_out_total_output_net_capacitance), from which OpenSTA reads the
+load on the net that Z drives. The templates are constraint_3_7_1 (CLR's
+slew, Z's load) and vio_3_3_7_1 (the related pin's slew, CLR's slew, Z's
+load), and each string of a recovery or removal table holds one pair of
+slews with its values over the loads. Each trial of a load uses the settle
+time and window of the delay runs at that load.
 
 A trial passes when, at the reading time, every output lies within 10 % of
 the supply of the level that the two edges in their stated order give. Where
@@ -264,7 +310,8 @@ the output must also never cross half the supply after the first edge
 begins. An output that does not lie within 10 % of the supply of its level
 when the race begins is an error. The reading time is the end of the later
 ramp plus the window of the delay runs at the least load (section 3.4). Q
-carries 0.5 fF, the least load of the delay tables.
+carries 0.5 fF, the least load of the delay tables, and Z of the Rendezvous
+the load of its trial.
 
 The boundary is searched by bisection in one ngspice process per cell and
 corner, and one more for each held state of section 3.6's histories. Each
@@ -300,6 +347,34 @@ tff_clear_race, requires no miss at any corner, and the runs of ``signoff
 sim signoff/gals12t.toml tff_clear_race --corner C`` on the committed files
 found none. The bench does not run the shorter holds down to CLR's
 min_pulse_width, nor a clear that rises with T high and T falling under it.
+
+The rendezvous_clear bench (``python -m gals12t.release``) measures the
+Rendezvous's constraints at the library's standard conditions: Z into the
+standard load (three inputs of sky130_fd_sc_hd__inv_2), every edge 50 ps
+and a largest time step of 5 ps. From a held Z = 1 with A or with B high it
+searches the least CLR pulse that leaves Z at 0, the larger of the two
+states being the figure. After CLR has risen from a held A = B = 1 and
+stayed high for 5 ns, it searches the least recovery and removal of CLR's
+fall against the fall of A and of B. Each search ends at 0.5 ps. The bench
+tries each figure at the corner's table, read at 0.05 ns slews and 13.5 fF
+and moved by 5 % or 2 ps towards more time, and its spec row,
+rendezvous_clear, requires no miss at any corner. The figures of ``signoff
+sim signoff/gals12t.toml rendezvous_clear`` on the committed files are
+given below in ps, each with its table value, and none missed.
+
+==============  ==============  ==============  ==============  ==============  ==============
+Corner          CLR width       Recovery, A     Removal, A      Recovery, B     Removal, B
+==============  ==============  ==============  ==============  ==============  ==============
+tt_025C_1v80    150.7 (159.0)   21.5 (26.0)     -21.0 (-13.0)   2.7 (3.7)       -2.6 (4.0)
+ss_100C_1v60    225.7 (236.2)   20.9 (32.4)     -20.6 (-14.1)   -5.0 (-2.0)     5.5 (10.5)
+ss_n40C_1v60    206.3 (215.8)   8.8 (30.8)      -3.9 (6.6)      -9.9 (-5.9)     14.1 (18.6)
+ff_n40C_1v95    112.1 (118.6)   21.8 (23.5)     -21.5 (-14.0)   8.4 (8.4)       -7.7 (-1.7)
+==============  ==============  ==============  ==============  ==============  ==============
+
+The bench runs one history of the races, CLR's rise from A = B = 1, and one
+point of each table. A and B rising under CLR, which the characteriser also
+takes, and the other slews and loads are left to the characteriser and to
+signoff's arcs check.
 
 4. Verilog delays
 =================
@@ -361,6 +436,9 @@ would fail.
 
 The recovery and removal after CLR has risen from a held state and stayed
 high for 5 ns are checked at every point by the tff_clear_race bench
+(section 3.6).
+The Rendezvous's least CLR width, recovery and removal at the standard load
+are measured apart from the characteriser by the rendezvous_clear bench
 (section 3.6).
 
 6. Run time

@@ -262,8 +262,10 @@ each of the three states.
 
 Inside the Transfer element the COMPLETE gate has the same structure, and its
 clear falls only after the minimum width of CLR, which covers the clear of
-both flip-flops that drive it. In a pipeline the condition is part of CLR's
-recovery time against the Rendezvous inputs.
+both flip-flops that drive it. For gals12t__rendezvous_1 the Liberty views
+give CLR's min_pulse_width, which covers the fall of Z under CLR, and its
+removal against the falls of A and B (doc/characterisation.rst, section
+3.6).
 
 5. T flip-flop (gals12t__tff_1)
 ===============================

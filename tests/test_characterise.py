@@ -534,6 +534,46 @@ def test_flip_flop_liberty_has_an_ff_group_and_constraint_tables():
            '                    values("0.24, 0.43, 1.16");' in text
 
 
+def test_loaded_output_must_be_the_state_node():
+    assert cell(description="rendezvous_loaded.toml").loaded == "Z"
+    assert cell().loaded is None
+    with pytest.raises(CharacteriseError, match="loaded pin A is not an output"):
+        cell(description="rendezvous_loaded_input.toml")
+    with pytest.raises(CharacteriseError, match="loaded pin Z is '!IQ', not the state node IQ"):
+        cell(description="rendezvous_loaded_inverted.toml")
+
+
+def test_loaded_constraints_gain_a_load_axis():
+    loaded = cell(description="rendezvous_loaded.toml")
+    loads = [0.5e-15, 13.5e-15]
+    recovery = [[[0.01e-9 * (3 * i + k) + 0.1e-9 * m for m in range(2)] for k in range(3)] for i in range(3)]
+    figures = dict(flop_figures({"CLR": [("min_pulse_width", "CLR", {"rise": [[0.11e-9, 0.15e-9],
+                                                                              [0.43e-9, 0.48e-9],
+                                                                              [1.18e-9, 1.24e-9]]}),
+                                         ("recovery_falling", "B", {"fall": recovery})]}),
+                   constraint_loads=loads,
+                   capacitance={pin: {"rise": 1e-15, "fall": 1e-15, "mean": 1e-15} for pin in ("A", "B", "CLR")})
+    text = liberty.library(TYPICAL, [loaded], {"gals12t__rendezvous_1": figures}, "test")
+    assert ('lu_table_template ("vio_3_3_2_1") {\n        variable_1 : related_pin_transition;\n'
+            '        variable_2 : constrained_pin_transition;\n'
+            '        variable_3 : related_out_total_output_net_capacitance;\n'
+            '        index_1("1, 2, 3");\n        index_2("1, 2, 3");\n        index_3("1, 2");') in text
+    assert ('lu_table_template ("constraint_3_2_1") {\n        variable_1 : related_pin_transition;\n'
+            '        variable_2 : related_out_total_output_net_capacitance;') in text
+    assert "vio_3_3_1" not in text and "constraint_3_0_1" not in text
+    assert ('related_pin : "CLR";\n                related_output_pin : "Z";\n'
+            '                timing_type : min_pulse_width;\n'
+            '                rise_constraint ("constraint_3_2_1") {\n'
+            '                    index_1("0.01, 0.5, 1.5");\n                    index_2("0.0005, 0.0135");\n'
+            '                    values("0.11, 0.15", \\\n') in text
+    # a string for each pair of slews, the constrained pin's fastest, by load within
+    assert ('timing_type : recovery_falling;\n                fall_constraint ("vio_3_3_2_1") {\n'
+            '                    index_1("0.01, 0.5, 1.5");\n                    index_2("0.01, 0.5, 1.5");\n'
+            '                    index_3("0.0005, 0.0135");\n'
+            '                    values("0, 0.1", \\\n                        "0.01, 0.11", \\\n') in text
+    assert text.count('related_output_pin : "Z";') == 2
+
+
 def test_library_without_constraints_has_no_constraint_templates():
     text = liberty.library(TYPICAL, [flop()], {"gals12t__tff_1": flop_figures()}, "test")
     assert "vio_3_3_1" not in text and "constraint_3_0_1" not in text

@@ -2,6 +2,7 @@
 # test_characterise_constraints.py: races, trials and bracketed bisection
 # ============================================================================
 
+import dataclasses
 import os
 import stat
 from pathlib import Path
@@ -229,15 +230,75 @@ def test_output_not_settled_when_the_race_begins_is_an_error():
         constraints.verdict(trial, values(0.1, start=0.181), 1.8)
 
 
+def rendezvous():
+    return model.read("gals12t__rendezvous_1", CASES / "rendezvous.spice", CASES / "cells.lef",
+                      CASES / "rendezvous_loaded.toml")
+
+
+def test_statetable_clear_races_its_pulse_and_each_input_fall():
+    found = [(entry.kind, entry.related, constraints.timing_type(entry), dict(entry.inputs), entry.expected,
+              entry.stands) for entry in constraints.races(rendezvous())]
+    both = {"A": True, "B": True, "CLR": True}
+    assert found == [
+        ("pulse", "CLR", "min_pulse_width", {"A": False, "B": True, "CLR": False}, (("Z", False),), False),
+        ("pulse", "CLR", "min_pulse_width", {"A": True, "B": False, "CLR": False}, (("Z", False),), False),
+        ("recovery", "A", "recovery_falling", both, (("Z", True),), False),
+        ("removal", "A", "removal_falling", both, (("Z", False),), True),
+        ("recovery", "B", "recovery_falling", both, (("Z", True),), False),
+        ("removal", "B", "removal_falling", both, (("Z", False),), True)]
+
+
+def test_statetable_histories_reach_the_race_by_the_clear_or_an_input_under_it():
+    entry = next(entry for entry in constraints.races(rendezvous()) if entry.kind == "removal")
+    found = [(dict(history.history[0]), history.history[1], constraints.history_pin(history))
+             for history in constraints.histories(rendezvous(), entry)]
+    assert found == [({"A": True, "B": True, "CLR": False}, True, "CLR"),
+                     ({"A": False, "B": True, "CLR": True}, False, "A"),
+                     ({"A": True, "B": False, "CLR": True}, False, "B")]
+
+
+def test_trial_loads_only_the_loaded_output():
+    entry = next(entry for entry in constraints.races(rendezvous()) if entry.kind == "removal")
+    trial = Trial(entry, [dict(entry.inputs)], 0.0, (0.01e-9, 0.01e-9), 1e-9, 1e-9, load=13.5e-15)
+    lines, _ = constraints.control(trial, rendezvous(), 1.8, 12, 50e-12)
+    assert "alter cZ_0 = 1.35e-14" in lines
+    lines, _ = constraints.control(dataclasses.replace(trial, load=None), rendezvous(), 1.8, 12, 50e-12)
+    assert "alter cZ_0 = 5e-16" in lines
+
+
+def test_first_point_of_a_load_is_bracketed_from_the_load_before():
+    ramps = {(0, 0, 1): (0.0, 0.0)}.get
+    found = {(0, 0, 0): 40 * PS, (1, 0, 0): 55 * PS}
+    assert constraints.guess_of(found, (0, 0, 1), ramps, "removal") == (40 * PS, constraints.FIRST_WIDTH)
+    found[(0, 0, 1)] = -3 * PS
+    guess, width = constraints.guess_of(found, (1, 0, 1), lambda point: (0.0, 0.0), "removal")
+    assert guess == -3 * PS and width == constraints.NEAR_WIDTH
+
+
+def test_loaded_cell_without_its_loads_is_refused(tmp_path):
+    with pytest.raises(CharacteriseError, match="its constraints need the loads of Z"):
+        constraints.characterise(TYPICAL, rendezvous(), CASES / "rendezvous.spice", tmp_path, 1e-9, 1e-9)
+
+
+def test_hold_of_a_loaded_history_takes_the_width_at_its_slew_and_load():
+    entry = next(entry for entry in constraints.races(rendezvous()) if entry.kind == "removal")
+    clear = constraints.histories(rendezvous(), entry)[0]
+    widths = [[0.11e-9, 0.15e-9], [0.43e-9, 1.6e-9], [1.2e-9, 1.3e-9]]
+    assert constraints.hold_of(rendezvous(), clear, widths, 1e-9, (1, 1)) == pytest.approx(1.6e-9)
+    assert constraints.hold_of(rendezvous(), clear, widths, 1e-9, (1, 0)) == pytest.approx(1e-9)
+
+
 # ----------------------------------------------------------------------------
 # Histories of the clear
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("kind", ["recovery", "removal"])
-def test_clear_rises_from_each_held_state_with_the_clock_low(kind):
+def test_histories_reach_the_race_by_the_clear_then_the_clock(kind):
     found = constraints.histories(flop(), race(kind))
     assert [(dict(entry.history[0]), entry.history[1]) for entry in found] == [
-        ({"T": False, "CLR": False}, False), ({"T": False, "CLR": False}, True)]
+        ({"T": False, "CLR": False}, False), ({"T": False, "CLR": False}, True),
+        ({"T": True, "CLR": True}, False)]
+    assert [constraints.history_pin(entry) for entry in found] == ["CLR", "CLR", "T"]
     assert all(entry.kind == kind and entry.inputs == race(kind).inputs for entry in found)
     assert not constraints.histories(flop(), found[0])
 
@@ -264,10 +325,29 @@ def test_clear_rises_with_its_own_slew_a_hold_before_the_race(kind):
 
 @pytest.mark.parametrize("width, settle, hold", [(150 * PS, 1e-9, 1e-9), (1.2e-9, 1e-9, 1.2e-9)])
 def test_hold_covers_the_clear_of_a_moving_output(width, settle, hold):
-    low, high = constraints.histories(flop(), race("removal"))
+    low, high, _ = constraints.histories(flop(), race("removal"))
     widths = [width, 0.0, 0.0]
     assert constraints.hold_of(flop(), low, widths, settle, 0) == width
     assert constraints.hold_of(flop(), high, widths, settle, 0) == pytest.approx(hold)
+
+
+def test_hold_after_a_clock_edge_is_the_settle_time():
+    clock = constraints.histories(flop(), race("removal"))[2]
+    assert constraints.hold_of(flop(), clock, None, 1e-9, 0) == 1e-9
+
+
+def test_clock_falls_under_the_clear_with_its_own_slew():
+    clock = constraints.histories(flop(), race("recovery"))[2]
+    trial = Trial(clock, [dict(clock.history[0])], 100 * PS, (0.01e-9, 0.5e-9), 1e-9, 1e-9, 1e-9)
+    points = dict(trial.waveform("T"))
+    assert points[trial.settled] == 1.0 and points[trial.settled + 0.5e-9 / 0.6] == pytest.approx(0.0)
+    assert trial.anchor == pytest.approx(trial.settled + 0.5e-9 / 1.2 + 1e-9)
+
+
+def test_history_two_inputs_away_is_refused():
+    far = dataclasses.replace(race("removal"), history=((("T", True), ("CLR", False)), False))
+    with pytest.raises(CharacteriseError, match="differs from the race's state in 2 inputs"):
+        constraints.history_pin(far)
 
 
 def test_hold_without_a_pulse_width_fails():
@@ -279,7 +359,7 @@ def test_hold_without_a_pulse_width_fails():
 def worst_of(edges, found):
     """Boundaries of two histories that pass from their edges (s, by point)."""
     entry = race("removal")
-    extra = constraints.histories(flop(), entry)
+    extra = constraints.histories(flop(), entry)[:2]
     calls = []
 
     def run(history, point, gap, hold):

@@ -59,7 +59,7 @@ class Race:
         text = (f"{self.kind} of {self.pin} {self.edge} to {self.related}: {self.first[0]} {self.first[1]} "
                 f"then {self.second[0]} {self.second[1]} from {show(dict(self.inputs))} IQ={int(self.state)}")
         if self.history:
-            text += f", {self.pin} risen from {show(dict(self.history[0]))} IQ={int(self.history[1])}"
+            text += f", reached from {show(dict(self.history[0]))} IQ={int(self.history[1])}"
         return text
 
 
@@ -87,11 +87,12 @@ def race(cell, kind, pin, related, edge, first, second, inputs, state):
 
 
 def races(cell):
-    """Races of an ff with an active-high clear: recovery and removal of
-    the clear's fall against the clock's rise, and the pulse widths of
-    the clock high and low and of the clear high."""
+    """Races of a cell with an active-high clear: recovery and removal of
+    the clear's fall against the clock's rise (an ff) or against every
+    input edge whose order with it decides the state (a statetable), and
+    the pulse widths of the clock high and low and of the clear high."""
     if not cell.flip_flop:
-        return []
+        return clear_races(cell) if cell.state and cell.clear else []
     clock, clear, found = cell.clock, cell.clear, []
     for inputs, state in cell.stable_states():
         if clear and inputs[clear] and not inputs[clock]:
@@ -108,15 +109,47 @@ def races(cell):
     return [entry for entry in found if entry is not None]
 
 
+def clear_races(cell):
+    """Races of a statetable's clear: its fall against each input edge
+    from every cleared state, and its pulse from every state it moves."""
+    clear, found = cell.clear, []
+    for inputs, state in cell.stable_states():
+        if not inputs[clear]:
+            found.append(race(cell, "pulse", clear, clear, "rise", (clear, "rise"), (clear, "fall"), inputs, state))
+            continue
+        for pin in cell.inputs:
+            if pin == clear:
+                continue
+            edge = "fall" if inputs[pin] else "rise"
+            for kind, order in (("recovery", [(clear, "fall"), (pin, edge)]),
+                                ("removal", [(pin, edge), (clear, "fall")])):
+                found.append(race(cell, kind, clear, pin, "fall", *order, inputs, state))
+    return [entry for entry in found if entry is not None]
+
+
 def histories(cell, entry):
-    """The races of a recovery or removal after the clear has risen from
-    each state that the cell holds with the clear low, the clock as in
-    the race."""
+    """The races of a recovery or removal after the cell has reached the
+    race's stable state by one input edge from each state that it holds:
+    the clear's rise first, then every other input's edge under the clear."""
     if entry.kind == "pulse" or entry.history:
         return []
-    held = dict(dict(entry.inputs), **{entry.pin: False})
-    return [dataclasses.replace(entry, history=(tuple(held.items()), state))
-            for inputs, state in cell.stable_states() if inputs == held]
+    start, found = dict(entry.inputs), []
+    for pin in [entry.pin] + [pin for pin in cell.inputs if pin != entry.pin]:
+        held = dict(start, **{pin: not start[pin]})
+        found += [dataclasses.replace(entry, history=(tuple(held.items()), state))
+                  for inputs, state in cell.stable_states()
+                  if inputs == held and cell.after(inputs, pin, state) == entry.state]
+    return found
+
+
+def history_pin(entry):
+    """The input whose edge takes a history's state to the race's."""
+    start = dict(entry.inputs)
+    moved = [pin for pin, level in entry.history[0] if start[pin] != level]
+    if len(moved) != 1:
+        raise CharacteriseError(f"{entry.describe()}: the history differs from the race's state in "
+                                f"{len(moved)} inputs, not one")
+    return moved[0]
 
 
 # ----------------------------------------------------------------------------
@@ -132,7 +165,8 @@ class Trial:
     slews: tuple                 # s, 20% to 80% of the first and second edge
     settle: float                # s, time given to each step of the path
     window: float                # s, from the end of the last ramp to the reading
-    hold: float = 0.0            # s, from the clear's 50% rise to the anchor, after a history
+    hold: float = 0.0            # s, from the history edge's 50% point to the anchor
+    load: float = None           # F on the loaded output; None: the least load
 
     @property
     def ramps(self):
@@ -144,15 +178,20 @@ class Trial:
         return runs.START + (len(self.path) - 1) * self.settle
 
     @property
-    def rise(self):
-        """The clear's rise after a history, with the constrained pin's slew."""
-        return self.ramps[0 if self.race.first[0] == self.race.pin else 1]
+    def history_ramp(self):
+        """The history's edge, with its pin's slew where that pin races,
+        else a set-up edge."""
+        pin = history_pin(self.race)
+        for (name, _), ramp in zip((self.race.first, self.race.second), self.ramps):
+            if name == pin:
+                return ramp
+        return runs.EDGE
 
     @property
     def anchor(self):
         if self.race.history is None:
             return self.settled
-        return self.settled + self.rise / 2 + self.hold
+        return self.settled + self.history_ramp / 2 + self.hold
 
     def centres(self):
         first, second = self.ramps
@@ -170,8 +209,8 @@ class Trial:
         for step, vector in enumerate(self.path[1:], 1):
             if vector[pin] != self.path[step - 1][pin]:
                 found.append((runs.START + (step - 1) * self.settle, runs.EDGE, 1 if vector[pin] else -1))
-        if self.race.history and pin == self.race.pin:
-            found.append((self.settled, self.rise, 1))
+        if self.race.history and pin == history_pin(self.race):
+            found.append((self.settled, self.history_ramp, 1 if dict(self.race.inputs)[pin] else -1))
         for (name, edge), centre, ramp in zip((self.race.first, self.race.second), self.centres(), self.ramps):
             if name == pin:
                 found.append((centre - ramp / 2, ramp, 1 if edge == "rise" else -1))
@@ -202,7 +241,8 @@ def padded(points, count, vdd):
 def control(trial, cell, vdd, count, step):
     """Lines of one trial and the names that it prints."""
     lines = [f"alter @v{pin}_0[pwl] = [ {padded(trial.waveform(pin), count, vdd)} ]" for pin in cell.inputs]
-    lines += [f"alter c{pin}_0 = {tables.LEAST_LOAD:.6g}" for pin in cell.outputs]
+    lines += [f"alter c{pin}_0 = {trial.load if trial.load and pin == cell.loaded else tables.LEAST_LOAD:.6g}"
+              for pin in cell.outputs]
     reading = trial.reading
     lines.append(f"tran {step:.3g} {reading + step:.6g} 0 {step:.3g}")
     names = []
@@ -342,15 +382,21 @@ def margined(gap):
 
 def guess_of(found, point, ramps, kind):
     """A guess and half width for one grid point from the points already
-    found: a plane through three neighbours, else the nearest one."""
-    i, k = point
+    found at the same load: a plane through three neighbours, else the
+    nearest one, else the same slews at the load before, else the first
+    guess."""
+    i, k = point[:2]
+    rest = tuple(point[2:])
     near = NEAR_WIDTH
-    if (i - 1, k) in found and (i, k - 1) in found and (i - 1, k - 1) in found:
-        return found[(i - 1, k)] + found[(i, k - 1)] - found[(i - 1, k - 1)], near
-    for other in ((i - 1, k), (i, k - 1)):
+    plane = [(i - 1, k) + rest, (i, k - 1) + rest, (i - 1, k - 1) + rest]
+    if all(other in found for other in plane):
+        return found[plane[0]] + found[plane[1]] - found[plane[2]], near
+    for other in plane[:2]:
         if other in found:
             change = sum(abs(a - b) for a, b in zip(ramps(point), ramps(other)))
             return found[other], near + SLEW_SHARE * change
+    if rest and (i, k, rest[0] - 1) in found:
+        return found[(i, k, rest[0] - 1)], FIRST_WIDTH
     return FIRST_GUESS[kind], FIRST_WIDTH
 
 
@@ -379,13 +425,19 @@ def count_of(cell, every):
 
 def hold_of(cell, history, widths, settle, index):
     """How long the clear stays high before a race after a history: its
-    least pulse width at the point's slew, or the settle time of a step
-    where its rise moves an output, so that the race starts settled."""
+    least pulse width at the point's slew (and load, for a tuple index), or
+    the settle time of a step where its rise moves an output, so that the
+    race starts settled."""
+    if history_pin(history) != history.pin:
+        return settle
     if widths is None:
         raise CharacteriseError(f"{cell.name}: no min_pulse_width of {history.pin} for the hold of "
                                 f"{history.describe()}")
+    width = widths
+    for position in index if isinstance(index, tuple) else (index,):
+        width = width[position]
     moved = cell.outputs_at(dict(history.history[0]), history.history[1]) != dict(history.before)
-    return max(widths[index], settle) if moved else widths[index]
+    return max(width, settle) if moved else width
 
 
 def worst_history(run, extra, holds, found, what):
@@ -412,14 +464,21 @@ def worst_history(run, extra, holds, found, what):
     return worst, count
 
 
-def characterise(corner, cell, netlist, folder, settle, window, step=runs.MAX_STEP):
-    """Constraint tables of an ff cell: {pin: [(timing_type, related pin,
-    {edge: values})]}, with the searched boundaries and the trial count.
-    Pulses are searched first, because the clear's least pulse width is
-    the hold of the recovery and removal histories."""
+def characterise(corner, cell, netlist, folder, settle, window, step=runs.MAX_STEP, loads=None, settle_of=None):
+    """Constraint tables of a cell with races: {pin: [(timing_type,
+    related pin, {edge: values})]}, with the searched boundaries and the
+    trial count. A cell whose output is its state node is searched at each
+    of loads (F) on that output, with settle_of(load) as the settle time
+    and window of its trials, and each table gains a load axis. Pulses
+    are searched first, because the clear's least pulse width is the hold
+    of the recovery and removal histories."""
     every = sorted(races(cell), key=lambda entry: entry.kind != "pulse")
     if not every:
         return {}, {}, 0
+    if cell.loaded and not (loads and settle_of):
+        raise CharacteriseError(f"{cell.name}: its constraints need the loads of {cell.loaded}")
+    axis = list(loads) if cell.loaded else [None]
+    timing = [settle_of(load) if load else settle for load in axis]
     slews = list(SLEWS)
     ramps = [slew / runs.SLEW_SPAN for slew in slews]
     found, boundaries, count = {}, {}, 0
@@ -438,6 +497,23 @@ def characterise(corner, cell, netlist, folder, settle, window, step=runs.MAX_ST
                     Session(corner, cell, netlist, where, count_of(cell, every), step, cell.held_levels(inputs, state)))
             return held_sessions[history]
 
+        def grid(point):
+            """Settle time, window and load of a point whose last entry is its load's."""
+            if not cell.loaded:
+                return settle, window, None
+            return timing[point[-1]], timing[point[-1]], axis[point[-1]]
+
+        def shaped(result, depth):
+            """A table of margined boundaries by slew, slew and load."""
+            if depth == 1:
+                return [[margined(result[(i, 0, m)]) for m in range(len(axis))] if cell.loaded
+                        else margined(result[(i, 0)]) for i in range(len(slews))]
+            return [[[margined(result[(i, k, m)]) for m in range(len(axis))] if cell.loaded
+                     else margined(result[(i, k)]) for k in range(len(slews))] for i in range(len(slews))]
+
+        def points_of(pairs):
+            return [pair + (m,) for m in range(len(axis)) for pair in pairs] if cell.loaded else pairs
+
         for entry in every:
             path = cell.path_to(dict(entry.inputs), entry.state)
             what = f"{cell.name} at {corner.name}: {entry.describe()}"
@@ -452,37 +528,40 @@ def characterise(corner, cell, netlist, folder, settle, window, step=runs.MAX_ST
             elif sibling and entry.kind == "pulse":
                 hint = lambda point, sibling=sibling: (sibling[point], NEAR_WIDTH + SIBLING_SHARE * sibling[point])
             if entry.kind == "pulse":
-                points = [(i, 0) for i in range(len(slews))]
+                points = points_of([(i, 0) for i in range(len(slews))])
 
                 def run(point, gap, entry=entry, path=path):
                     slew = slews[point[0]]
-                    return session.run(Trial(entry, path, gap, (slew, slew), settle, window))
+                    wait, after, load = grid(point)
+                    return session.run(Trial(entry, path, gap, (slew, slew), wait, after, load=load))
 
                 result, trials = search_grid(run, "pulse", points, lambda point: (ramps[point[0]],),
                                              SHORTEST, what, hint)
                 worst = result
-                values = [margined(result[(i, 0)]) for i in range(len(slews))]
+                values = shaped(result, 1)
             else:
-                points = [(i, k) for i in range(len(slews)) for k in range(len(slews))]
+                points = points_of([(i, k) for i in range(len(slews)) for k in range(len(slews))])
 
                 def run(race, point, gap, hold=0.0):
                     related, constrained = slews[point[0]], slews[point[1]]
                     pair = (constrained, related) if race.first[0] == race.pin else (related, constrained)
+                    wait, after, load = grid(point)
                     if race.history is None:
-                        return session.run(Trial(race, path, gap, pair, settle, window))
-                    return held_session(race.history).run(Trial(race, [dict(race.history[0])], gap, pair, settle,
-                                                                window, hold))
+                        return session.run(Trial(race, path, gap, pair, wait, after, load=load))
+                    return held_session(race.history).run(Trial(race, [dict(race.history[0])], gap, pair, wait,
+                                                                after, hold, load))
 
                 result, trials = search_grid(lambda point, gap, entry=entry: run(entry, point, gap), entry.kind,
                                              points, lambda point: (ramps[point[0]], ramps[point[1]]), -SPAN,
                                              what, hint)
                 extra = histories(cell, entry)
                 widths = found.get((entry.pin, "min_pulse_width", entry.pin), {}).get("rise")
-                holds = {(history, point): hold_of(cell, history, widths, settle, point[1])
+                holds = {(history, point): hold_of(cell, history, widths, grid(point)[0],
+                                                   point[1:] if cell.loaded else point[1])
                          for history in extra for point in points}
                 worst, more = worst_history(run, extra, holds, result, what)
                 trials += more
-                values = [[margined(worst[(i, k)]) for k in range(len(slews))] for i in range(len(slews))]
+                values = shaped(worst, 2)
             count += trials
             searched[(entry.first, entry.second, entry.inputs, entry.state)] = result
             searched.setdefault((entry.kind, entry.first, entry.second), result)
@@ -497,7 +576,10 @@ def characterise(corner, cell, netlist, folder, settle, window, step=runs.MAX_ST
 
 
 def timing_type(entry):
-    return "min_pulse_width" if entry.kind == "pulse" else f"{entry.kind}_rising"
+    if entry.kind == "pulse":
+        return "min_pulse_width"
+    edge = next(edge for pin, edge in (entry.first, entry.second) if pin == entry.related)
+    return f"{entry.kind}_{'rising' if edge == 'rise' else 'falling'}"
 
 
 def greatest(first, second):

@@ -341,14 +341,18 @@ def table_job(corner, group, probes, standard, netlists, folder):
     return done, time.monotonic() - started
 
 
-def constraint_job(corner, cell, probe, netlist, folder):
-    """Recovery, removal and pulse width tables of one ff cell."""
+def constraint_job(corner, cell, probe, netlist, folder, standard):
+    """Recovery, removal and pulse width tables of one cell, with the loads
+    of their load axis (None for a cell whose state is not an output)."""
     started = time.monotonic()
     if not probe:
         raise CharacteriseError(f"{cell.name}: no probe figures for a cell with constraints")
     window = settle_time(probe["settle"], tables.LEAST_LOAD)
-    found, boundaries, count = constraints.characterise(corner, cell, netlist, folder, window, window)
-    return found, boundaries, count, time.monotonic() - started
+    loads = tables.loads(standard, probe["largest"][cell.loaded]) if cell.loaded else None
+    found, boundaries, count = constraints.characterise(
+        corner, cell, netlist, folder, window, window, loads=loads,
+        settle_of=lambda load: settle_time(probe["settle"], load))
+    return found, boundaries, count, time.monotonic() - started, loads
 
 
 def groups_of(cells, limit=GROUP_DEVICES):
@@ -392,7 +396,7 @@ def characterise(cells, corners, extracted, out, standard, jobs, report=print):
                 if constraints.races(cell):
                     folder = out / corner.name / f"{cell.name.split('__')[-1]}_constraints"
                     searches[pool.submit(constraint_job, corner, cell, probed.get(cell.name),
-                                         netlist[cell.name], folder)] = (corner, cell)
+                                         netlist[cell.name], folder, standard)] = (corner, cell)
             for group in packed:
                 folder = out / corner.name / "_".join(cell.name.split("__")[-1] for cell in group)
                 work[pool.submit(table_job, corner, group, probed, standard,
@@ -400,8 +404,8 @@ def characterise(cells, corners, extracted, out, standard, jobs, report=print):
         found = {}
         for future in as_completed(searches):
             corner, cell = searches[future]
-            tables_of, _, number, seconds = future.result()
-            found[(corner.name, cell.name)] = tables_of
+            tables_of, _, number, seconds, loads = future.result()
+            found[(corner.name, cell.name)] = (tables_of, loads)
             count += number
             records.append({"deck": f"{cell.name} constraints", "corner": corner.name, "runs": number,
                             "seconds": seconds, "devices": cell.devices})
@@ -413,7 +417,8 @@ def characterise(cells, corners, extracted, out, standard, jobs, report=print):
                             "runs": sum(number for _, number in done.values()),
                             "devices": sum(cell.devices for cell in cells if cell.name in done)})
             for name, (result, number) in done.items():
-                results[corner.name][name] = dict(result, constraints=found.get((corner.name, name), {}),
+                tables_of, loads = found.get((corner.name, name), ({}, None))
+                results[corner.name][name] = dict(result, constraints=tables_of, constraint_loads=loads,
                                                   constraint_slews=list(constraints.SLEWS))
                 count += number
                 report(f"characterise {name:24} {corner.name:14} {number:5} runs {seconds:7.1f} s")

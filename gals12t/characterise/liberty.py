@@ -67,6 +67,18 @@ class Writer:
             self.line("values(" + (", \\\n" + INDENT * (self.depth + 1)).join(rows) + ");")
         self.close()
 
+    def loaded(self, kind, template, slews, loads, values):
+        """A constraint table in ns by one or two slews in ns and a load in
+        pF; a table of two slews writes a string for each pair of them."""
+        self.open(f'{kind} ("{template}")')
+        for number_of, index in enumerate(slews, 1):
+            self.line(f"index_{number_of}({index_text(index, NANO)});")
+        self.line(f"index_{len(slews) + 1}({index_text(loads, PICO_FARAD)});")
+        rows = [row for row in values] if len(slews) == 1 else [row for block in values for row in block]
+        rows = [index_text(row, NANO) for row in rows]
+        self.line("values(" + (", \\\n" + INDENT * (self.depth + 1)).join(rows) + ");")
+        self.close()
+
     def table(self, kind, template, index_1, index_2, values, scale):
         self.open(f'{kind} ("{template}")')
         self.line(f"index_1({index_text(index_1, NANO)});")
@@ -82,9 +94,17 @@ class Writer:
 
 CONSTRAINT_TEMPLATES = (("vio_3_3_1", ("related_pin_transition", "constrained_pin_transition")),
                         ("constraint_3_0_1", ("related_pin_transition",)))
+OUTPUT_LOAD = "related_out_total_output_net_capacitance"
 
 
-def header(writer, corner, source, constraints=False):
+def loaded_templates(count):
+    """Constraint templates of a cell whose state is its output, with a
+    load axis of count points."""
+    return ((f"vio_3_3_{count}_1", ("related_pin_transition", "constrained_pin_transition", OUTPUT_LOAD)),
+            (f"constraint_3_{count}_1", ("related_pin_transition", OUTPUT_LOAD)))
+
+
+def header(writer, corner, source, constraints=False, load_counts=()):
     writer.open(f'library ("gals12t__{corner.name}")')
     writer.line(f"/* {source} */")
     for name, value in (("technology", '("cmos")'),):
@@ -129,12 +149,16 @@ def header(writer, corner, source, constraints=False):
         writer.close()
     # only a library with constraints has their templates, so that the
     # other libraries keep their text
-    for name, variables_of in CONSTRAINT_TEMPLATES if constraints else ():
+    templates = list(CONSTRAINT_TEMPLATES if constraints else ())
+    for count in sorted(set(load_counts)):
+        templates += loaded_templates(count)
+    for name, variables_of in templates:
         writer.open(f'lu_table_template ("{name}")')
         for number_of, variable in enumerate(variables_of, 1):
             writer.attribute(f"variable_{number_of}", variable)
-        for number_of in range(1, len(variables_of) + 1):
-            writer.line(f'index_{number_of}("1, 2, 3");')
+        for number_of, variable in enumerate(variables_of, 1):
+            size = int(name.split("_")[number_of]) if variable == OUTPUT_LOAD else 3
+            writer.line(f'index_{number_of}("{", ".join(str(point) for point in range(1, size + 1))}");')
         writer.close()
 
 
@@ -188,7 +212,8 @@ def cell_text(writer, cell, figures):
         writer.attribute("related_ground_pin", "VGND", quoted=True)
         writer.attribute("related_power_pin", "VPWR", quoted=True)
         for kind, related, tables in figures.get("constraints", {}).get(pin, []):
-            constraint_text(writer, cell, kind, related, tables, figures["constraint_slews"])
+            constraint_text(writer, cell, kind, related, tables, figures["constraint_slews"],
+                            figures.get("constraint_loads"))
         writer.close()
     for pin, node in cell.outputs.items():
         writer.open(f'pin ("{pin}")')
@@ -235,17 +260,24 @@ def cell_text(writer, cell, figures):
     writer.close()
 
 
-def constraint_text(writer, cell, kind, related, tables, slews):
-    """One recovery, removal or pulse width group of an input pin."""
+def constraint_text(writer, cell, kind, related, tables, slews, loads=None):
+    """One recovery, removal or pulse width group of an input pin; with
+    loads, its tables are indexed by the load on the cell's loaded output."""
     writer.open("timing ()")
     writer.attribute("related_pin", related, quoted=True)
-    if kind == "min_pulse_width":
+    if loads:
+        writer.attribute("related_output_pin", cell.loaded, quoted=True)
+    elif kind == "min_pulse_width":
         writer.attribute("related_output_pin", next(iter(cell.outputs)), quoted=True)
     writer.attribute("timing_type", kind)
     for edge in EDGES:
         if edge not in tables:
             continue
-        if kind == "min_pulse_width":
+        if loads:
+            race, pulse = loaded_templates(len(loads))
+            template, axes = (race[0], (slews, slews)) if kind != "min_pulse_width" else (pulse[0], (slews,))
+            writer.loaded(f"{edge}_constraint", template, axes, loads, tables[edge])
+        elif kind == "min_pulse_width":
             writer.constraint(f"{edge}_constraint", "constraint_3_0_1", slews, None, tables[edge])
         else:
             writer.constraint(f"{edge}_constraint", "vio_3_3_1", slews, slews, tables[edge])
@@ -254,7 +286,11 @@ def constraint_text(writer, cell, kind, related, tables, slews):
 
 def library(corner, cells, figures, source):
     writer = Writer()
-    header(writer, corner, source, any(figures[cell.name].get("constraints") for cell in cells))
+    plain = any(figures[cell.name].get("constraints") and not figures[cell.name].get("constraint_loads")
+                for cell in cells)
+    counts = [len(figures[cell.name]["constraint_loads"]) for cell in cells
+              if figures[cell.name].get("constraints") and figures[cell.name].get("constraint_loads")]
+    header(writer, corner, source, plain, counts)
     for cell in cells:
         cell_text(writer, cell, figures[cell.name])
     writer.close()

@@ -42,6 +42,7 @@ class Cell:
     clock: str = None            # input whose rising edge loads an ff
     complement: str = None       # second node of an ff group
     held: dict = dataclasses.field(default_factory=dict)    # inner net -> parsed level in a held state
+    loaded: str = None           # output that is the state node, whose load indexes the constraints
 
     @property
     def flip_flop(self):
@@ -242,9 +243,9 @@ def read(name, netlist, lef, description=None):
     cell = Cell(name, ports, inputs, {}, dict(texts), area, devices=devices)
     state = data.get("state", {})
     if state:
-        unknown = set(state) - {"node", "next", "clear"}
+        unknown = set(state) - {"node", "next", "clear", "loaded"}
         if unknown or "node" not in state or "next" not in state:
-            raise CharacteriseError(f"{description}: [state] takes node, next and clear")
+            raise CharacteriseError(f"{description}: [state] takes node, next, clear and loaded")
         cell.state, cell.next_text = state["node"], state["next"]
         if cell.state in signals:
             raise CharacteriseError(f"{name}: state node {cell.state} is also a port")
@@ -252,6 +253,12 @@ def read(name, netlist, lef, description=None):
         cell.clear = state.get("clear")
         if cell.clear is not None and cell.clear not in inputs:
             raise CharacteriseError(f"{name}: clear pin {cell.clear} is not an input")
+        cell.loaded = state.get("loaded")
+        if cell.loaded is not None and cell.loaded not in texts:
+            raise CharacteriseError(f"{name}: loaded pin {cell.loaded} is not an output")
+        if cell.loaded is not None and texts[cell.loaded].strip() != cell.state:
+            raise CharacteriseError(f"{name}: loaded pin {cell.loaded} is {texts[cell.loaded]!r}, "
+                                    f"not the state node {cell.state}")
     flop = data.get("ff", {})
     if flop:
         keys = {"node", "complement", "clocked_on", "next_state", "clear"}
