@@ -34,10 +34,8 @@ in nW and internal energy in pJ. Delays are taken at 50 % of the supply and
 transitions from 20 % to 80 %.
 
 Every cell that is drawn is in every file. The cells that are not drawn yet
-(tff_1, transfer_1, dffdet_1, dff2_1) are not, and their liberty and arcs
-items stand on the pending list. The function file and the constraint
-searches of gals12t__tff_1 are in place, so the cell enters the libraries
-once its layout can be extracted.
+(transfer_1, dffdet_1, dff2_1) are not, and their liberty and arcs items
+stand on the pending list.
 
 2. Cell models
 ==============

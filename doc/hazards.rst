@@ -338,8 +338,8 @@ delays. The changes of CLR pass. The study replaces the unbounded-delay model
 by the following assumption.
 
    Every branch of the T fork (tb and tp at the gates of n1 and m2) settles
-   before the first state variable that the change excites (n1 and y1, or
-   m2 and y2) crosses half the supply.
+   before the first state variable that the change excites (y1 or y2)
+   crosses half the supply.
 
 The tightest case is the falling edge of T with Q = 1. tb rises at n1 and m2,
 n1 falls and y1 rises, and y1b falls at m2, where tb must already be high.

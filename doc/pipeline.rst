@@ -23,10 +23,13 @@ token that leaves stage 2, and ``clr`` clears it.
 
 Each producer gets its own acknowledge, stage 1's acknowledge xor the other
 producer's request, through one more Merge element each. A producer's
-request and acknowledge are then equal exactly when its last event has been
-taken. The Merge element needs mutually exclusive inputs, so the two
-producers must take turns. Two free-running producers need the Decision
-element of the next release.
+request and acknowledge are equal once its last event has been taken. Each
+event of the other producer also moves the acknowledge away from the request
+and back, and it can return after the other producer's own acknowledge. A
+producer therefore sends only while it holds the turn and its request equals
+its acknowledge, and never counts acknowledge transitions. The Merge element
+needs mutually exclusive inputs, so the two producers must take turns. Two
+free-running producers need the Decision element of the next release.
 
 The instances of ``flow/pipeline/pipeline.v`` are listed below.
 

@@ -19,6 +19,7 @@ from gals12t.docs import table
 from gals12t.pcells import DEVICES, LayoutError
 
 ROOT = Path(__file__).resolve().parent.parent
+TYPICAL_LIBERTY = ROOT / "lib" / "gals12t__tt_025C_1v80.lib"
 BENCHES = ROOT / "benches" / "sizing"
 # The continuous models that signoff and the characteriser simulate with
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -1253,6 +1254,27 @@ def tie_sentences(sheet):
 # Document
 # ----------------------------------------------------------------------------
 
+def pin_units(path, cell, pin):
+    """A pin's capacitance in a Liberty file, in the unit inverter's."""
+    from gals12t import liberty_reader
+
+    try:
+        library = liberty_reader.parse(Path(path).read_text())
+    except (OSError, liberty_reader.LibertyError) as error:
+        raise SizingError(f"{path}: {error}") from None
+
+    def capacitance(name, port):
+        cells = [group for group in library.children("cell") if group.name() == name]
+        pins = [group for group in cells[0].children("pin") if group.name() == port] if len(cells) == 1 else []
+        value = pins[0].attribute("capacitance") if len(pins) == 1 else None
+        try:
+            return float(value)
+        except (TypeError, ValueError):
+            raise SizingError(f"{path}: no capacitance of {name} pin {port}") from None
+
+    return capacitance(cell, pin) / capacitance("gals12t__inv_1", "A")
+
+
 def introduction():
     typical = f"build/sizing/{TYPICAL.name}"
     others = []
@@ -1270,9 +1292,13 @@ def introduction():
              "gals12t sizing study",
              "======================",
              ""]
+    clear = pin_units(TYPICAL_LIBERTY, "gals12t__tff_1", "CLR")
     lines += prose(
         "Every output stage of the gals12t cells is sized by logical effort into the standard load,",
-        f"from an input capacitance of at most {WORDS.get(PIN_UNITS, PIN_UNITS)} unit inverters per input pin.",
+        f"from at most {WORDS.get(PIN_UNITS, PIN_UNITS)} unit inverters of gate width per input pin.",
+        "The Liberty files give each pin's capacitance, and at the typical corner",
+        f"({TYPICAL_LIBERTY.relative_to(ROOT)}) the CLR pin of gals12t__tff_1 carries",
+        f"{clear:.2f} unit inverters.",
         f"The unit inverter is gals12t__inv_1 (NMOS {UNIT['nfet'] / 1000:.2f} um, "
         f"PMOS {UNIT['pfet'] / 1000:.2f} um, L = 0.15 um).",
         "Its delay parameters tau and p are fitted from ngspice on the netlist that",

@@ -519,3 +519,29 @@ def test_unreadable_cell_outside_the_study_fails(tmp_path):
     (tmp_path / "gals12t__odd_1" / "gals12t__odd_1.spice").write_text("XM1 a b\n")
     with pytest.raises(SizingError, match="gals12t__odd_1"):
         sizing.unsized(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Pin capacitance in unit inverters
+# ----------------------------------------------------------------------------
+
+def test_clear_pin_of_the_flip_flop_in_unit_inverters():
+    # 7.362817 fF over the unit inverter's 2.677684 fF in the committed typical file
+    assert sizing.pin_units(sizing.TYPICAL_LIBERTY, "gals12t__tff_1", "CLR") == pytest.approx(2.7497, abs=1e-4)
+    assert sizing.pin_units(sizing.TYPICAL_LIBERTY, "gals12t__inv_1", "A") == 1.0
+
+
+@pytest.mark.parametrize("cell, pin, message", [("gals12t__tff_1", "D", "no capacitance of gals12t__tff_1 pin D"),
+                                                ("gals12t__nocell_1", "A", "no capacitance of gals12t__nocell_1")])
+def test_pin_units_of_a_missing_pin_fails(cell, pin, message):
+    with pytest.raises(SizingError, match=message):
+        sizing.pin_units(sizing.TYPICAL_LIBERTY, cell, pin)
+
+
+def test_pin_units_of_a_missing_or_garbled_file_fails(tmp_path):
+    with pytest.raises(SizingError, match="No such file"):
+        sizing.pin_units(tmp_path / "none.lib", "gals12t__tff_1", "CLR")
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text('library ("x") {\n    cell ("gals12t__tff_1") {\n')
+    with pytest.raises(SizingError, match="garbled.lib"):
+        sizing.pin_units(garbled, "gals12t__tff_1", "CLR")
