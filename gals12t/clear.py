@@ -258,18 +258,25 @@ def race_timing(race, gap):
     return t_points, clr_points, begins, reading
 
 
-def race_lines(race, gap, vdd):
-    t_points, clr_points, begins, reading = race_timing(race, gap)
-    lines = [f"alter @vt[pwl] = [ {pwl(t_points, vdd)} ]", f"alter @vclr[pwl] = [ {pwl(clr_points, vdd)} ]",
-             f"tran {STEP:g} {reading + STEP:.6g} 0 {STEP:g}"]
-    names = []
-    for node in RACE_CELLS:
-        lines += [f"meas tran held_{node} find v({node}) at={START:.6g}",
+def race_measures(nodes, start, begins, reading):
+    """Each held cell's level before the clear, when the race begins and at
+    the reading, and its peak from the race on."""
+    lines, names = [], []
+    for node in nodes:
+        lines += [f"meas tran held_{node} find v({node}) at={start:.6g}",
                   f"meas tran cleared_{node} find v({node}) at={begins:.6g}",
                   f"meas tran end_{node} find v({node}) at={reading:.6g}",
                   f"meas tran peak_{node} max v({node}) from={begins:.6g} to={reading:.6g}"]
         names += [f"{what}_{node}" for what in ("held", "cleared", "end", "peak")]
     return lines, names
+
+
+def race_lines(race, gap, vdd):
+    t_points, clr_points, begins, reading = race_timing(race, gap)
+    lines = [f"alter @vt[pwl] = [ {pwl(t_points, vdd)} ]", f"alter @vclr[pwl] = [ {pwl(clr_points, vdd)} ]",
+             f"tran {STEP:g} {reading + STEP:.6g} 0 {STEP:g}"]
+    measures, names = race_measures(RACE_CELLS, START, begins, reading)
+    return lines + measures, names
 
 
 def race_verdicts(race, values, vdd):

@@ -232,14 +232,8 @@ def race_lines(offset, vdd):
              f"alter @vra[pwl] = [ {pwl(input_points, vdd)} ]",
              f"alter @vrb[pwl] = [ {pwl(input_points, vdd)} ]",
              f"tran {STEP:g} {reading + STEP:.6g} 0 {STEP:g}"]
-    names = []
-    for node in RACE_CELLS:
-        lines += [f"meas tran held_{node} find v({node}) at={START:.6g}",
-                  f"meas tran cleared_{node} find v({node}) at={begins:.6g}",
-                  f"meas tran end_{node} find v({node}) at={reading:.6g}",
-                  f"meas tran peak_{node} max v({node}) from={begins:.6g} to={reading:.6g}"]
-        names += [f"{what}_{node}" for what in ("held", "cleared", "end", "peak")]
-    return lines, names
+    measures, names = clear.race_measures(RACE_CELLS, START, begins, reading)
+    return lines + measures, names
 
 
 def race_verdicts(values, vdd):
