@@ -244,7 +244,8 @@ least time by which CLR must fall before A (or B) falls for Z to rise and
 stay at 1. Removal is the least time by which CLR must fall after A (or B)
 falls for Z to stay at 0, which is the condition of doc/hazards.rst section
 4.3 that CLR falls only after maj_n has followed the input. Between the two
-lies a window of about 1 ps in which Z glitches or ends undecided.
+lies a window of a few ps in which Z glitches or has not settled at the
+reading.
 
 Each recovery and removal is searched after several histories of its
 starting state. In the first, CLR has been high since the operating point.
@@ -255,7 +256,7 @@ the edge of another input while CLR is high (T falling, A or B rising). A
 held state is the operating point solved with the [held] nets at their
 levels and then let go (ngspice's ``.ic`` without ``uic``), which is where
 a long hold leaves every other node. The edge has the slew of its pin in the
-race, or 20 ps for a pin that does not race. The hold runs from its 50 %
+race, or a 20 ps ramp for a pin that does not race. The hold runs from its 50 %
 point to the start of the race's first edge. After CLR's rise it is CLR's
 min_pulse_width at its slew (and load), or the window of section 3.4 where
 CLR's rise moves an output, so that every race starts settled. After another
@@ -268,9 +269,9 @@ sooner than after an endless one, which makes the removal later, and after
 a clear from Q = 1 it toggles later, which makes the recovery later. A
 shorter hold leaves more of that charge, and the clear that has been high
 since the operating point stands for the longest hold. In the Rendezvous,
-A's rise under CLR leaves the inner nodes of the majority gate where an
-endless clear does not, which makes the recovery against A later at most
-points. The table takes, at each point, the latest of the boundaries. The
+A's rise under CLR makes the recovery against A later than an endless clear
+does at most points. The table takes, at each point, the latest of the
+boundaries. The
 cell cannot take an edge both ways, so the removal never lies below the
 recovery with its sign changed.
 
@@ -278,11 +279,11 @@ A pulse width is the least width of a pulse whose outputs end as its two
 edges say. A high pulse on T toggles Q from either state, a low pulse on T
 is followed by a toggle on its rising edge, and a CLR pulse clears Q = 1
 with T low and with T high, and Z = 1 with A = 1, B = 0 and with A = 0,
-B = 1. The table gives the greater of the two states at each point.
-Recovery and removal are 3 by 3 tables indexed as the kit's vio_3_3_1
-template (index_1 the related pin's slew, index_2 CLR's slew), and pulse
-widths are 3-point tables indexed as constraint_3_0_1, at the slews 0.01,
-0.5 and 1.5 ns. The two edges of a pulse are added and clipped to the rails,
+B = 1. The table gives the greater of the two states at each point. The
+T flip-flop's recovery and removal are 3 by 3 tables indexed as the kit's
+vio_3_3_1 template (index_1 the related pin's slew, index_2 CLR's slew), and
+its pulse widths are 3-point tables indexed as constraint_3_0_1, at the
+slews 0.01, 0.5 and 1.5 ns. The two edges of a pulse are added and clipped to the rails,
 so a pulse narrower than its ramps is a triangle that never reaches the
 rails. This is why the widths at 0.5 and 1.5 ns can lie below slew / 0.6.
 
