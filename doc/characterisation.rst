@@ -446,7 +446,7 @@ are measured apart from the characteriser by the rendezvous_clear bench
 The run time was measured with ``python -m gals12t.characterise.benchmark``,
 which pins the characteriser to two cores, runs it with two workers over
 every drawn cell at the four corners, and times one model load of each
-corner on its own. The figures of its last run, on this machine with no
+corner on its own. The figures of an early run, on this machine with no
 other work running, are given below.
 
 ==========================================  ==========
@@ -526,3 +526,11 @@ flip-flop alone costs about 537 s. If the other sequential cells cost as
 much per transistor (about 13.8 s), the first release comes to about
 3,500 s, well over the stage's 25 minutes and close to CI's whole hour.
 This stands open under study:characterisation_time.
+
+The Rendezvous's constraint searches at seven loads of Z (section 3.6) take
+about 3,800 transients and 310 to 390 s of deck time at each corner. With
+them, the liberty stage of a CI run on a fresh clone pinned to two cores
+(commit 0780420) took 1,397.3 s for the twelve drawn cells, and the whole
+test stage 2,561.2 s. The benchmark, run at the same time on two other
+cores, took 1,386.3 s for 22,088 transients (2,771.2 s of decks, 6.28 ms per
+run and transistor) and projected the first release to 3,295.8 s.
