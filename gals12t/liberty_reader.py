@@ -179,9 +179,6 @@ class Cube:
     def indices(self):
         return [self.index_1, self.index_2, self.index_3]
 
-    def at(self, first, second, third):
-        return multilinear(self.indices, self.values, [first, second, third], self.name)
-
 
 def multilinear(indices, values, point, name="table", labels=None):
     """Value of a table of any number of dimensions at point, linear along

@@ -89,12 +89,6 @@ def templates_of(library):
     return found
 
 
-def axes(table):
-    if isinstance(table, liberty_reader.Cube):
-        return table.indices
-    return [table.index_1, table.index_2]
-
-
 def table_value(group, templates, point):
     """The value of a table group at point (variable -> value), in s. The
     axes are taken from the group's template."""
@@ -103,7 +97,7 @@ def table_value(group, templates, point):
     variables = templates[group.arguments[0]]
     if group.table is None:
         raise ReleaseError(f"line {group.line}: {group.kind} is not a table of two or three indices")
-    indices = axes(group.table)
+    indices = group.table.indices
     if len(variables) != len(indices):
         raise ReleaseError(f"line {group.line}: {group.kind} has {len(indices)} indices and its template "
                            f"{group.arguments[0]} has {len(variables)} variables")

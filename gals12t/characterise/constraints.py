@@ -53,7 +53,8 @@ class Race:
     expected: tuple              # (output, level) after both edges
     stands: bool                 # outputs never move on the passing side
     before: tuple = ()           # (output, level) before the first edge
-    history: tuple = None        # (inputs, state) held before the clear rises; None: an endless clear
+    history: tuple = None        # (inputs, state) held before one input edge reaches the race's state;
+                                 # None: an endless clear
 
     def describe(self):
         text = (f"{self.kind} of {self.pin} {self.edge} to {self.related}: {self.first[0]} {self.first[1]} "
@@ -424,10 +425,11 @@ def count_of(cell, every):
 
 
 def hold_of(cell, history, widths, settle, index):
-    """How long the clear stays high before a race after a history: its
-    least pulse width at the point's slew (and load, for a tuple index), or
-    the settle time of a step where its rise moves an output, so that the
-    race starts settled."""
+    """How long the race's state holds after a history's edge. After the
+    clear's rise it is the clear's least pulse width at the point's slew
+    (and load, for a tuple index), or the settle time where that rise moves
+    an output, so that the race starts settled; after another input's edge
+    it is the settle time."""
     if history_pin(history) != history.pin:
         return settle
     if widths is None:

@@ -74,7 +74,7 @@ class Writer:
         for number_of, index in enumerate(slews, 1):
             self.line(f"index_{number_of}({index_text(index, NANO)});")
         self.line(f"index_{len(slews) + 1}({index_text(loads, PICO_FARAD)});")
-        rows = [row for row in values] if len(slews) == 1 else [row for block in values for row in block]
+        rows = values if len(slews) == 1 else [row for block in values for row in block]
         rows = [index_text(row, NANO) for row in rows]
         self.line("values(" + (", \\\n" + INDENT * (self.depth + 1)).join(rows) + ");")
         self.close()
@@ -92,16 +92,16 @@ class Writer:
         self.close()
 
 
-CONSTRAINT_TEMPLATES = (("vio_3_3_1", ("related_pin_transition", "constrained_pin_transition")),
-                        ("constraint_3_0_1", ("related_pin_transition",)))
-OUTPUT_LOAD = "related_out_total_output_net_capacitance"
+RELATED = ("related_pin_transition", 3)
+CONSTRAINED = ("constrained_pin_transition", 3)
+CONSTRAINT_TEMPLATES = (("vio_3_3_1", (RELATED, CONSTRAINED)), ("constraint_3_0_1", (RELATED,)))
 
 
 def loaded_templates(count):
     """Constraint templates of a cell whose state is its output, with a
     load axis of count points."""
-    return ((f"vio_3_3_{count}_1", ("related_pin_transition", "constrained_pin_transition", OUTPUT_LOAD)),
-            (f"constraint_3_{count}_1", ("related_pin_transition", OUTPUT_LOAD)))
+    load = ("related_out_total_output_net_capacitance", count)
+    return ((f"vio_3_3_{count}_1", (RELATED, CONSTRAINED, load)), (f"constraint_3_{count}_1", (RELATED, load)))
 
 
 def header(writer, corner, source, constraints=False, load_counts=()):
@@ -152,12 +152,11 @@ def header(writer, corner, source, constraints=False, load_counts=()):
     templates = list(CONSTRAINT_TEMPLATES if constraints else ())
     for count in sorted(set(load_counts)):
         templates += loaded_templates(count)
-    for name, variables_of in templates:
+    for name, axes in templates:
         writer.open(f'lu_table_template ("{name}")')
-        for number_of, variable in enumerate(variables_of, 1):
+        for number_of, (variable, _) in enumerate(axes, 1):
             writer.attribute(f"variable_{number_of}", variable)
-        for number_of, variable in enumerate(variables_of, 1):
-            size = int(name.split("_")[number_of]) if variable == OUTPUT_LOAD else 3
+        for number_of, (_, size) in enumerate(axes, 1):
             writer.line(f'index_{number_of}("{", ".join(str(point) for point in range(1, size + 1))}");')
         writer.close()
 

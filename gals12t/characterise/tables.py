@@ -102,6 +102,10 @@ class Table:
         if len(values) != len(self.index_1) or any(len(row) != len(self.index_2) for row in values):
             raise CharacteriseError(f"{name}: values are not {len(self.index_1)} by {len(self.index_2)}")
 
+    @property
+    def indices(self):
+        return [self.index_1, self.index_2]
+
     def at(self, first, second):
         """Bilinear value inside the grid; a point past the grid is refused."""
         for value, index, what in ((first, self.index_1, "slew"), (second, self.index_2, "load")):
